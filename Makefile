@@ -1,0 +1,37 @@
+# =============================================================================
+# Makefile  Wentrim build, simulation and sign-off
+# =============================================================================
+PYTHON ?= python3
+CODE   ?= 64
+CORNER ?= tt
+
+.PHONY: all netlists sim test check signoff tables clean
+
+all: netlists
+
+netlists: spice/rdac.spice
+
+spice/rdac.spice: scripts/gen_rdac.py
+	$(PYTHON) scripts/gen_rdac.py $@
+
+sim: netlists
+	$(PYTHON) -m wentrim.sim --code $(CODE) --corner $(CORNER)
+
+tables:
+	$(PYTHON) scripts/tables.py
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

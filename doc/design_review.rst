@@ -1,0 +1,113 @@
+=======================
+Wentrim design review
+=======================
+
+1. Findings
+===========
+
+The plan was read against the specification by reviewers with no part in it, and a second reading added four cases (R1 to R4). Each finding below gives the failing case, its severity, the fix in the design and the bench or run that covers it. Bench names refer to signoff/wentrim.toml, and a row marked own is a row of that configuration outside the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A 7-bit series DAC with steps of 0.4 % or less spans 1.508, while the slow and fast corners need about 1.53.
+     - serious
+     - TRIM6 switches a scaled copy of the string in parallel with it (section 4.2 of the architecture).
+     - dac at every corner (codes 62 to 65 and 119 to 127 printed), trim at slow and fast
+   * - B2
+     - rsil and rppd have the same sign of temperature coefficient, so no series ratio cancels.
+     - serious
+     - rppd with rhigh, rhigh about 8 % of R at code 63.
+     - drift, drift_temp_stretch
+   * - B3
+     - At 1 pF and 2 uA the mirror noise alone gives 0.13 % cycle-to-cycle jitter.
+     - serious
+     - C x VREF of 1.25 pC (5 pF at 0.25 V), comparator noise budget 0.12 mV.
+     - comparator bench noise figure; the model's jitter row is pending with the model
+   * - B4
+     - A 2 ns comparator delay is out of reach at a 2 mV/ns ramp.
+     - serious
+     - Delay budget 6 ns, ss to ff spread 0.6 ns at 27 C.
+     - comp bench at the slopes of codes 0, 64 and 127, at every corner
+   * - B5
+     - The largest step passes 0.4 % at fast, 125 C, and small rppd units break carry steps.
+     - serious
+     - Largest step 0.37 % at tt, rppd units of 2 um x 11 um, LSB built from 16 units in parallel.
+     - dac at fast, step_max_mismatch
+   * - B6
+     - A plain SR latch can lock with both capacitors charging after a slow supply ramp.
+     - serious
+     - Reset-dominant latch: both comparators high resets both capacitors and returns to the stop state.
+     - latch bench (own row latch_errors), powerup
+   * - B7
+     - A missing or late reference makes a clock 20 to 50 times too fast.
+     - serious
+     - Bias-good from a 1/16 copy of the V-to-I device, so start-up current never counts; CLK held low until the copy is above its threshold.
+     - modes bench (own rows mode_vref_missing, mode_vref_late, mode_vref_lost)
+   * - B8
+     - The trim search hangs or reports success with a stopped oscillator.
+     - serious
+     - Fail output, clk_ref timeout, synchronised stopped flag, saturating counter.
+     - the logic bench, not built yet (pending)
+   * - B9
+     - A 0.2 % mirror match target breaks the headroom or the start-up.
+     - serious
+     - Mirror devices of 10 um per finger at L = 1 um, no 0.2 % target.
+     - headroom at slow, startup at every corner
+   * - M1
+     - Long off devices leak eight times more than minimum-length ones at ff, 125 C.
+     - minor
+     - Minimum-length reset and start-up cut-off switches; the long start-up limiter has a series cut-off.
+     - drift at fast
+   * - M2
+     - EN falling just after a rising edge sends a runt pulse.
+     - minor
+     - RUN = EN or CLK keeps the biases on until the high phase ends.
+     - modes bench (own row mode_en_stop)
+   * - M3
+     - Switches away from the grounded end lose drive, and the largest need over 100 um.
+     - minor
+     - Segments ordered LSB first from VSS, equal Ron share for every switch, 9 um fingers.
+     - dac at slow
+   * - M4
+     - The temperature cancellation holds only near the tt code.
+     - minor
+     - Drift budget at the corner codes.
+     - drift at slow and fast at their trimmed codes
+   * - M5
+     - The CPU time of CI was not tallied.
+     - minor
+     - One whole-circuit transient timed and the tally kept in the README.
+     - README, section 5
+   * - M6
+     - A reset switch carries the charge current while on, so each ramp starts at I x Ron.
+     - minor
+     - 10 um reset switches, 70 Ohm at ss, -40 C, 0.8 mV at 11 uA.
+     - osc
+   * - R1
+     - All rhigh sits in the fixed part, so the 63 to 64 step moves with corner and could reverse at fast.
+     - serious
+     - The copy string carries its own larger rhigh share (14 % at code 0, three 1 um x 3.7 um units), set so that the step is alike at slow and fast.
+     - dac at every corner (step 63 to 64 printed)
+   * - R2
+     - The trim range has no allowance for offsets or mirror error.
+     - serious
+     - Still open: the range is 1.50 to 1.54 against an R x C spread of about 1.53. Listed in signoff/pending.
+     - trim at slow and fast
+   * - R3
+     - EN low removes the bias that the glitch-free stop needs to finish the high phase.
+     - serious
+     - The latch drives RUN = EN or CLK, and every bias enable and capacitor hold follows RUN.
+     - modes bench (own row mode_en_stop)
+   * - R4
+     - The headroom bench at the tt code hides the loss at the highest current.
+     - serious
+     - The headroom bench runs at codes 0 and 127 at the slow corner and reports the least margin.
+     - headroom

@@ -1,0 +1,12 @@
+* ======================================================================
+* ramp.spice  timing capacitors with reset switches
+* ======================================================================
+
+.subckt ramp VSS CA CB RSTA RSTB
+XCA  CA VSS cap_cmim w=55.1u l=55.1u                                                  ; 4.56 pF, with 0.35 pF of parasitics R x C is 119 ns at code 64
+XCB  CB VSS cap_cmim w=55.1u l=55.1u                                                  ; matched to XCA
+XSA  CA RSTA VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u   ; 70 Ohm at ss, -40 C: I x Ron under 0.8 mV
+XSB  CB RSTB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u   ; matched to XSA
+XWA  CA VSS cparasitic c=30f
+XWB  CB VSS cparasitic c=30f
+.ends ramp

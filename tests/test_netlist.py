@@ -1,0 +1,47 @@
+# ======================================================================
+# test_netlist.py  netlist reading and device selection
+# ======================================================================
+import pytest
+
+from wentrim import headroom, netlist
+
+CASES = "tests/cases"
+
+
+def test_flatten_finds_every_device():
+    subcircuits, _ = netlist.read(f"{CASES}/two_level.spice")
+    top = {"name": "xdut", "model": "wentrim", "nodes": subcircuits["wentrim"]["ports"]}
+    paths = sorted(d["path"] for d in netlist.flatten_mos(subcircuits, top))
+    assert paths == ["xdut.xcore.xamp.xm1", "xdut.xcore.xamp.xm2", "xdut.xcore.xamp.xmoff",
+                     "xdut.xcore.xmn", "xdut.xcore.xsw", "xdut.xinv"]
+
+
+def test_selection_drops_logic_devices():
+    devices = headroom.analog_devices([f"{CASES}/two_level.spice"])
+    paths = sorted(d["path"] for d in devices)
+    assert paths == ["xdut.xcore.xamp.xm1", "xdut.xcore.xamp.xm2", "xdut.xcore.xmn"]
+
+
+def test_vector_name():
+    device = {"path": "xdut.xcore.xmn", "model": "sg13_lv_nmos"}
+    assert netlist.vector(device, "vdss") == "@n.xdut.xcore.xmn.nsg13_lv_nmos[vdss]"
+
+
+def test_missing_file_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.read(f"{CASES}/no_such_file.spice")
+
+
+def test_port_count_mismatch_fails():
+    subcircuits, _ = netlist.read(f"{CASES}/bad_ports.spice")
+    top = {"name": "xdut", "model": "wentrim", "nodes": subcircuits["wentrim"]["ports"]}
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten_mos(subcircuits, top)
+
+
+def test_extracted_names_are_recognised():
+    assert headroom.is_logic("xcore_bgc")
+    assert headroom.is_logic("RUNB")
+    assert headroom.is_logic("TRIM3")
+    assert not headroom.is_logic("fold_left")
+    assert not headroom.is_logic("xcore_gate")

@@ -1,0 +1,120 @@
+# ======================================================================
+# modes.py  reference, enable and supply mode cases, command bench
+# ======================================================================
+import sys
+
+from . import measure, oscillator
+from .spice import Setup
+
+CODE = 64
+REFERENCE = 0.25
+
+
+def periods(times, values, level, after=0.0):
+    rises = [t for t in measure.crossings(times, values, level, "rise") if t >= after]
+    return rises, [b - a for a, b in zip(rises, rises[1:])]
+
+
+def worst_deviation(period_list, settled):
+    """Largest relative deviation of any period from the settled one, in percent."""
+    if settled <= 0:
+        raise measure.MeasureError("settled period must be positive")
+    if not period_list:
+        return 0.0
+    return measure.worst_error([(p / settled - 1) * 100 for p in period_list])
+
+
+def run(setup, name, stop_s, vdd_source="VDD vdd 0 {vdd}", vref_source=None,
+        disable_s=1.0, extra=""):
+    body = {
+        "circuit": oscillator.rig(CODE, vdd_source,
+                                  vref_source or f"VREFS vref_src 0 {REFERENCE}",
+                                  oscillator.ENABLE_S, disable_s) + "\n" + extra
+        + "\n.save v(clk)",
+        "analysis": f"tran 0.5n {stop_s} 0 0.5n",
+    }
+    data = setup.run(name, f"* mode case {name}", body, ["v(clk)"])
+    return data["scale"], data["v(clk)"]
+
+
+def settled_period(setup):
+    times, clock = run(setup, "mode_settled", 3e-6)
+    period, _ = measure.period_and_duty(times, clock, setup.vdd() / 2,
+                                        oscillator.SKIP_EDGES, oscillator.CYCLES)
+    return period, times, clock
+
+
+def reference_missing(setup):
+    """VREF at 0 V from the start: CLK must stay low."""
+    times, clock = run(setup, "mode_vref_missing", 3e-6, vref_source="VREFS vref_src 0 0")
+    rises, _ = periods(times, clock, setup.vdd() / 2)
+    return len(rises)
+
+
+def reference_late(setup, settled):
+    """VREF ramped in 1 us, 1 us after enable: periods stay near the settled one."""
+    source = f"VREFS vref_src 0 pwl(0 0 1u 0 2u {REFERENCE})"
+    times, clock = run(setup, "mode_vref_late", 5e-6, vref_source=source)
+    _, period_list = periods(times, clock, setup.vdd() / 2)
+    return worst_deviation(period_list[1:], settled)
+
+
+def reference_lost(setup, settled):
+    """VREF stepped to 0 V while running: no fast clock, and CLK stops."""
+    source = f"VREFS vref_src 0 pwl(0 {REFERENCE} 1.5u {REFERENCE} 1.51u 0)"
+    times, clock = run(setup, "mode_vref_lost", 4e-6, vref_source=source)
+    rises, period_list = periods(times, clock, setup.vdd() / 2)
+    late = [t for t in rises if t > 2.5e-6]
+    fast = [p for p in period_list if p < settled]
+    shortest = min(fast, default=settled)
+    return (shortest / settled - 1) * 100, len(late)
+
+
+def enable_stop(setup, settled):
+    """EN falls 5 ns after a rising CLK edge: the last high phase is whole."""
+    times, clock = run(setup, "mode_en_probe", 2.5e-6)
+    rises, _ = periods(times, clock, setup.vdd() / 2)
+    if len(rises) < 4:
+        raise measure.MeasureError("too few edges to place the enable fall")
+    fall_at = rises[3] + 5e-9
+    times, clock = run(setup, "mode_en_stop", fall_at + 1.5e-6, disable_s=fall_at)
+    rises = measure.crossings(times, clock, setup.vdd() / 2, "rise")
+    falls = measure.crossings(times, clock, setup.vdd() / 2, "fall")
+    return last_high_share(rises, falls, fall_at, settled)
+
+
+def last_high_share(rises, falls, fall_at, settled):
+    """High time of the last CLK pulse over the settled period, in percent.
+
+    The pulse that was high when EN fell must be whole, and no edge may
+    follow it.
+    """
+    before = [t for t in rises if t <= fall_at]
+    if not before:
+        raise measure.MeasureError("no rising edge before the enable fall")
+    last_rise = before[-1]
+    if any(t > fall_at for t in rises):
+        return 0.0, len([t for t in rises if t > fall_at])
+    ends = [t for t in falls if t > last_rise]
+    if not ends:
+        raise measure.MeasureError("CLK never fell after the enable fall")
+    return (ends[0] - last_rise) / settled * 100, 0
+
+
+def main():
+    setup = Setup.from_environment()
+    settled, _, _ = settled_period(setup)
+    print(f"settled_period_ns = {settled * 1e9:.3f}")
+    print(f"vref_missing_edges = {reference_missing(setup)}")
+    print(f"vref_late_dev_pct = {reference_late(setup, settled):.3f}")
+    shortest, late_edges = reference_lost(setup, settled)
+    print(f"vref_lost_fast_pct = {shortest:.3f}")
+    print(f"vref_lost_edges = {late_edges}")
+    share, extra_edges = enable_stop(setup, settled)
+    print(f"en_stop_last_high_pct = {share:.2f}")
+    print(f"en_stop_extra_edges = {extra_edges}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+# ======================================================================
+# spice.py  deck assembly and ngspice runs for the command benches
+# ======================================================================
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+LEAVES = ["ota", "mirror", "rdac", "ramp", "comp", "latch"]
+
+CORNERS = {
+    "tt": {"process": "tt", "res": "typ", "cap": "typ", "vdd": 1.2, "temp": 27},
+    "slow": {"process": "ss", "res": "wcs", "cap": "wcs", "vdd": 1.08, "temp": -40},
+    "fast": {"process": "ff", "res": "bcs", "cap": "bcs", "vdd": 1.32, "temp": 125},
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def own_header(corner):
+    """Model and condition lines for runs outside the sign-off harness."""
+    setting = CORNERS[corner]
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib mos_{setting['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{setting['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{setting['cap']}",
+        f".temp {setting['temp']}",
+        f".param vdd={setting['vdd']}",
+    ])
+
+
+def own_netlist():
+    return "\n".join(f".include {ROOT}/spice/{cell}.spice" for cell in LEAVES)
+
+
+class Setup:
+    """Models, conditions and cells for one corner and sample."""
+
+    def __init__(self, header, netlist, folder):
+        self.header = header
+        self.netlist = netlist
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    @classmethod
+    def from_environment(cls):
+        """The harness's files, or this project's own at tt when run by hand."""
+        header_path = os.environ.get("SIGNOFF_HEADER")
+        netlist_path = os.environ.get("SIGNOFF_NETLIST")
+        folder = os.environ.get("SIGNOFF_DIR")
+        if header_path or netlist_path or folder:
+            if not (header_path and netlist_path and folder):
+                raise SimulationError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR go together")
+            header = Path(header_path).read_text()
+            return cls(header, f".include {Path(netlist_path).resolve()}", folder)
+        corner = os.environ.get("WENTRIM_CORNER", "tt")
+        return cls(own_header(corner), own_netlist(), ROOT / "build/sim" / corner)
+
+    def vdd(self):
+        found = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", self.header, re.M | re.I)
+        if not found:
+            raise SimulationError("the header sets no vdd")
+        return float(found[-1])
+
+    def temperature(self):
+        found = re.findall(r"^\s*\.temp\s+([0-9.eE+-]+)", self.header, re.M | re.I)
+        if not found:
+            raise SimulationError("the header sets no temperature")
+        return float(found[-1])
+
+    def at(self, vdd=None, temp=None):
+        """The same setup at another supply or temperature."""
+        header = self.header
+        if vdd is not None:
+            header = re.sub(r"^(\s*\.param\s+vdd\s*=\s*)[0-9.eE+-]+", rf"\g<1>{vdd}", header,
+                            flags=re.M | re.I)
+        if temp is not None:
+            header = re.sub(r"^(\s*\.temp\s+)[0-9.eE+-]+", rf"\g<1>{temp}", header,
+                            flags=re.M | re.I)
+        return Setup(header, self.netlist, self.folder)
+
+    def deck(self, title, body):
+        return "\n".join([title, self.header, self.netlist, body, ".end", ""])
+
+    def run(self, name, title, body, vectors, timeout=1800):
+        """Run one deck; return the saved vectors as lists of floats."""
+        deck_path = self.folder / f"{name}.sp"
+        data_path = self.folder / f"{name}.dat"
+        log_path = self.folder / f"{name}.log"
+        if data_path.exists():
+            data_path.unlink()
+        control = "\n".join([
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            body["analysis"],
+            f"wrdata {data_path} {' '.join(vectors)}",
+            ".endc",
+        ])
+        deck_path.write_text(self.deck(title, body["circuit"] + "\n" + control))
+        spiceinit = self.folder / ".spiceinit"
+        if not spiceinit.exists():
+            kit_init = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+            spiceinit.write_text(kit_init.read_text())
+        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), ROOT=str(ROOT))
+        try:
+            result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=self.folder,
+                                    capture_output=True, text=True, timeout=timeout,
+                                    env=environment)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+        log_path.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+        for line in (result.stdout + result.stderr).splitlines():
+            if re.search(r"^\s*Error|timestep too small|singular matrix", line, re.I):
+                raise SimulationError(f"{name}: {line.strip()}, see {log_path}")
+        return read_data(data_path, vectors)
+
+
+def read_data(path, vectors):
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path}")
+    lines = path.read_text().split("\n")
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) < 2:
+        raise SimulationError(f"{path} holds no samples")
+    names, rows = rows[0], rows[1:]
+    columns = {name: [] for name in names}
+    for row in rows:
+        if len(row) != len(names):
+            raise SimulationError(f"{path}: a row has {len(row)} fields, {len(names)} expected")
+        for name, field in zip(names, row):
+            columns[name].append(float(field))
+    if len(columns) != len(vectors) + 1:
+        raise SimulationError(f"{path}: {len(columns)} columns, {len(vectors) + 1} expected")
+    scale = columns[names[0]]
+    return {"scale": scale, **{vector: columns[name] for vector, name in zip(vectors, names[1:])}}
