@@ -3,7 +3,7 @@ comp ramp testbench
 * comp.sp  ramp comparator delay, supply current and noise
 * ======================================================================
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 * ----------------------------------------------------------------------
 * Supplies and controls

@@ -58,7 +58,7 @@ XLOADRUNB runb 0 cparasitic c=50f
 * Measurements and checks
 * ----------------------------------------------------------------------
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1

@@ -44,4 +44,6 @@ XDUT  vdd_macro 0 vref en t0 t1 t2 t3 t4 t5 t6 clk wentrim
 * clock load
 XBCLK clk_out clk vdd 0 sg13g2_buf_4
 XWCLK clk 0 cparasitic c=20f
-.option method=gear reltol=1e-4
+* Tighter truncation control: with the default trtol about one transient
+* in four stopped on a too-small timestep at the VREF node.
+.option method=gear reltol=1e-4 trtol=1

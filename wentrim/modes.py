@@ -101,6 +101,37 @@ def last_high_share(rises, falls, fall_at, settled):
     return (ends[0] - last_rise) / settled * 100, 0
 
 
+def latch_states(setup, settled):
+    """Enable from every phase state with both capacitors at 0.5 V.
+
+    Returns the latest first edge after enable, in us, and the worst
+    deviation of the following periods from the settled one.
+    """
+    latest, worst = 0.0, 0.0
+    for phase_a, phase_b in ((1, 0), (0, 1), (1, 1), (0, 0)):
+        levels = {"xdut.ia": 0.5, "xdut.ib": 0.5, "xdut.xlat.running": 0.0,
+                  "xdut.xlat.phase_a": phase_a * setup.vdd(),
+                  "xdut.xlat.phase_b": phase_b * setup.vdd()}
+        extra = ".ic " + " ".join(f"v({node})={value}" for node, value in levels.items())
+        times, clock = run(setup, f"mode_state_{phase_a}{phase_b}", 2.8e-6, extra=extra)
+        rises, period_list = periods(times, clock, setup.vdd() / 2)
+        if len(period_list) < 3:
+            raise measure.MeasureError(f"state {phase_a}{phase_b}: {len(rises)} edges")
+        latest = max(latest, (rises[0] - oscillator.ENABLE_S) * 1e6)
+        worst = measure.worst_error([worst, worst_deviation(period_list[1:], settled)])
+    return latest, worst
+
+
+def supply_dwell(setup, settled):
+    """Supply ramp that dwells 5 us at 0.7 V with EN high, then rises to VDD."""
+    source = "VDD vdd 0 pwl(0 0 2u 0.7 7u 0.7 10u {vdd})"
+    times, clock = run(setup, "mode_supply_dwell", 12.5e-6, vdd_source=source)
+    rises, period_list = periods(times, clock, setup.vdd() / 2, after=10e-6)
+    if len(period_list) < 3:
+        raise measure.MeasureError(f"supply dwell: {len(rises)} edges after the ramp")
+    return (rises[0] - 10e-6) * 1e6, worst_deviation(period_list[1:], settled)
+
+
 def main():
     setup = Setup.from_environment()
     settled, _, _ = settled_period(setup)
@@ -113,6 +144,12 @@ def main():
     share, extra_edges = enable_stop(setup, settled)
     print(f"en_stop_last_high_pct = {share:.2f}")
     print(f"en_stop_extra_edges = {extra_edges}")
+    latest, deviation = latch_states(setup, settled)
+    print(f"state_first_edge_us = {latest:.3f}")
+    print(f"state_dev_pct = {deviation:.3f}")
+    first, deviation = supply_dwell(setup, settled)
+    print(f"dwell_first_edge_us = {first:.3f}")
+    print(f"dwell_dev_pct = {deviation:.3f}")
     return 0
 
 
