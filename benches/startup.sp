@@ -7,7 +7,7 @@ VREFS vref_src 0 0.25
 .include $ROOT/benches/wentrim_rig.inc
 
 * transient
-.tran 0.5n 2.5u 0 0.5n
+.tran 1n 2.5u 0 1n
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ from wentrim import measure, steps
 
 
 def write(path, currents):
-    path.write_text("".join(f"i(via) = {c:.6e}\n" for c in currents))
+    path.write_text("".join(f"current = {c:.6e}\n" for c in currents))
 
 
 def test_reads_all_codes(tmp_path):
@@ -27,7 +27,7 @@ def test_short_file_fails(tmp_path):
 
 def test_garbled_line_fails(tmp_path):
     write(tmp_path / "dac.txt", [-1e-5] * 128)
-    text = (tmp_path / "dac.txt").read_text().replace("i(via) = -1.000000e-05", "i(via) = oops", 1)
+    text = (tmp_path / "dac.txt").read_text().replace("current = -1.000000e-05", "current = oops", 1)
     (tmp_path / "dac.txt").write_text(text)
     with pytest.raises(measure.MeasureError):
         steps.read_currents(tmp_path / "dac.txt")

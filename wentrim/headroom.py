@@ -13,6 +13,7 @@ from .spice import ROOT, Setup
 LOGIC_NETS = {"run", "runb", "bg", "bgc", "bgi", "stup", "ns1", "ns2"}
 CODES = (0, 127)
 SETTLE_EDGES = 2
+STOP_S = 2.2e-6
 
 
 def is_logic(net):
@@ -50,9 +51,10 @@ def margins(setup, code, devices):
         vectors += [netlist.vector(device, "vds"), netlist.vector(device, "vdss")]
     body = {
         "circuit": oscillator.rig(code) + "\n.save " + " ".join(vectors),
-        "analysis": "tran 0.5n 2.0u 0 0.5n",
+        "analysis": f"tran 1n {STOP_S} 0 1n",
     }
-    data = setup.run(f"headroom_code{code}", f"* headroom at code {code}", body, vectors)
+    data = setup.run(f"headroom_code{code}", f"* headroom at code {code}", body, vectors,
+                     stop=STOP_S)
     times = data["scale"]
     rises = measure.crossings(times, data["v(clk)"], setup.vdd() / 2, "rise")
     if len(rises) <= SETTLE_EDGES:

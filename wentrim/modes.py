@@ -31,9 +31,9 @@ def run(setup, name, stop_s, vdd_source="VDD vdd 0 {vdd}", vref_source=None,
                                   vref_source or f"VREFS vref_src 0 {REFERENCE}",
                                   oscillator.ENABLE_S, disable_s) + "\n" + extra
         + "\n.save v(clk)",
-        "analysis": f"tran 0.5n {stop_s} 0 0.5n",
+        "analysis": f"tran 1n {stop_s} 0 1n",
     }
-    data = setup.run(name, f"* mode case {name}", body, ["v(clk)"])
+    data = setup.run(name, f"* mode case {name}", body, ["v(clk)"], stop=stop_s)
     return data["scale"], data["v(clk)"]
 
 

@@ -31,7 +31,7 @@ def clock(setup, code, name, stop_s=2.8e-6):
         "circuit": rig(code) + "\n.save v(clk)",
         "analysis": f"tran 1n {stop_s} 0 1n",
     }
-    return setup.run(name, f"* {name}: wentrim at code {code}", body, ["v(clk)"])
+    return setup.run(name, f"* {name}: wentrim at code {code}", body, ["v(clk)"], stop=stop_s)
 
 
 def frequency(setup, code, name=None):

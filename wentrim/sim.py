@@ -18,10 +18,10 @@ def main(argv=None):
     setup = Setup.from_environment()
     body = {
         "circuit": oscillator.rig(options.code) + "\n.save v(clk) i(vidd)",
-        "analysis": "tran 0.5n 3u 0 0.5n",
+        "analysis": "tran 1n 3u 0 1n",
     }
     data = setup.run(f"sim_code{options.code}", f"* wentrim at code {options.code}", body,
-                     ["v(clk)", "i(vidd)"])
+                     ["v(clk)", "i(vidd)"], stop=3e-6)
     times, clock = data["scale"], data["v(clk)"]
     period, duty = measure.period_and_duty(times, clock, setup.vdd() / 2,
                                            oscillator.SKIP_EDGES, oscillator.CYCLES)

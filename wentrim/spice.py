@@ -87,8 +87,11 @@ class Setup:
     def deck(self, title, body):
         return "\n".join([title, self.header, self.netlist, body, ".end", ""])
 
-    def run(self, name, title, body, vectors, timeout=1800):
-        """Run one deck; return the saved vectors as lists of floats."""
+    def run(self, name, title, body, vectors, timeout=1800, stop=None):
+        """Run one deck; return the saved vectors as lists of floats.
+
+        With stop given, a transient that ends early counts as failed.
+        """
         deck_path = self.folder / f"{name}.sp"
         data_path = self.folder / f"{name}.dat"
         log_path = self.folder / f"{name}.log"
@@ -120,9 +123,13 @@ class Setup:
         if result.returncode != 0:
             raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
         for line in (result.stdout + result.stderr).splitlines():
-            if re.search(r"^\s*Error|timestep too small|singular matrix", line, re.I):
+            if re.search(r"^\s*Error|timestep too small|simulation\(s\) aborted", line, re.I):
                 raise SimulationError(f"{name}: {line.strip()}, see {log_path}")
-        return read_data(data_path, vectors)
+        data = read_data(data_path, vectors)
+        if stop is not None and data["scale"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{name}: the transient ended at {data['scale'][-1]:.4g} s, "
+                                  f"before {stop:.4g} s")
+        return data
 
 
 def read_data(path, vectors):

@@ -20,7 +20,7 @@ def read_currents(path):
     for line in path.read_text().splitlines():
         if not line.strip():
             continue
-        found = re.fullmatch(r"\s*i\(via\)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*", line)
+        found = re.fullmatch(r"\s*current\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*", line)
         if not found:
             raise measure.MeasureError(f"unreadable line: {line!r}")
         currents.append(abs(float(found.group(1))))

@@ -1,0 +1,38 @@
+=========================
+Wentrim design failures
+=========================
+
+1. Failures and fixes
+=====================
+
+Each failure met while the first cut was built is listed below with its cause and fix.
+
+1.1 Floating copy string leaked into VR
+---------------------------------------
+
+With the TRIM6 switch at the VSS end of the copy string, a disabled copy floated at VR. Gate leakage of the copy's segment switches (about 14 nA at ff, 125 C, 1.32 V) then flowed up through the copy into VR, and it changed with TRIM0, so the lower-half steps at fast alternated between 0.25 % and 0.41 %. The TRIM6 switch now sits at the VR end, so a disabled copy rests at VSS and its leakage goes to ground.
+
+1.2 Bias-good counted the start-up current
+------------------------------------------
+
+A PMOS copy of the mirror cannot tell the start-up current from I_R, so with VREF missing the start-up current alone raised bias-good. Bias-good now comes from XMNS, a 1/16 copy of the V-to-I device that carries only current through the trim resistor. Its drain feeds a PMOS diode and copy, so XMNS stays saturated and its share of I_R does not move with the detector state. In the first version XMNS worked into a pull-up and sat in triode, where it took a varying 4 % of I_R.
+
+1.3 Bias-good glitch on enable
+------------------------------
+
+The 100 um long sink of the bias-good detector first had its gate on RUN. When RUN rose, its channel charge kicked the detector node high and one clock edge left the macro before the bias was good. The sink gate is now tied to VDD, and 100 fF on the detector node delays bias-good until the copy current is steady.
+
+1.4 Mirror cascode headroom at low current
+------------------------------------------
+
+At the slow corner and code 0 the mirror main device XM1 had only 22 to 28 mV of margin, because the cascode XM2 needed as much Vsg as XM1 and the cascode resistor drop falls with the current. XM2 (and its copies) now have their own wells, use the lowest-threshold length of 0.5 um and run at half the current density. The cascode resistor is 14.5 kOhm. The headroom bench gives 56.5 mV at code 0 and 91.4 mV at code 127 (signoff sim headroom, slow, schematic).
+
+1.5 ngspice stopped on a too-small timestep
+-------------------------------------------
+
+About one whole-circuit transient in four stopped with "timestep too small" at the VREF node, at any code and corner and with an ideal source resistor as well. Without the decoupling capacitor no run failed. With trtol=1 in the oscillator rig, 24 of 24 trial runs at tt, slow and fast completed, where 6 of 24 had failed before. A run that still stops is reported as a failed check.
+
+1.6 Measures with param in a control section
+--------------------------------------------
+
+A .meas line with param= fails to insert its number when the deck runs from a .control section, so every derived figure read "failed". The decks now measure inside .control and derive figures with let.
