@@ -50,7 +50,32 @@ The macro pins are listed in the table below. The subcircuit is `wentrim VDD VSS
 
 ## 3. Results
 
-RESULTS
+The table below gives each row of the specification from one whole run of `signoff run signoff/wentrim.toml` on the schematic, with the kit's models, before the first landing. The three corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 125 C, bcs). Trim rows run at 27 C and 1.2 V at each process corner, and mismatch rows take ten fixed-seed samples at tt. Worst is the value nearest its limit, with the corner where it falls.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| freq_trimmed | within 0.5 % | 0.011 % (code 65) | tt | met |
+| duty_cycle | 45 to 55 % | 49.89 % | slow | met |
+| trim_reach | within 0.5 % | 0.175 % (code 0) | fast | met |
+| trim_reach_mismatch | within 0.5 % | -0.133 % | tt, sample 1 | met |
+| step_min | 0.1 % or more | 0.242 % | tt | met |
+| step_max | 0.4 % or less | 0.379 % | fast | met |
+| step_min_mismatch | 0.1 % or more | 0.111 % | tt, sample 6 | met |
+| step_max_mismatch | 0.4 % or less | 0.398 % | tt, sample 6 | met |
+| drift | within 3 % | -1.33 % | fast, 1.08 V, 125 C | met |
+| drift_temp_stretch (stretch) | within 1.5 % | -0.66 % | tt | met |
+| saturation | 50 mV or more | 56.4 mV (XM1, code 0) | slow | met |
+| first_edge | 2 us or less | 0.84 us | slow | met |
+| powerup | 2 us or less | 0.08 us | tt | met |
+| loop_stability | 45 deg or more | 79.6 deg | fast | met |
+| supply_current | 80 uA or less | 57.8 uA | tt | met |
+| jitter | 0.1 % or less | not built | | pending |
+| model_agreement | within 1 % | not built | | pending |
+| logic_bench, logic_reset | 0 | not built | | pending |
+| flow_slack_slow, flow_slack_fast, flow_violations | 0 or more, 0 | not built | | pending |
+| core_area (reported) | | no layout yet | | |
+
+Every figure above comes from the schematic. The specification sets freq_trimmed and the stretch row on the extracted core, which is not drawn yet. The project's own mode-case rows are in signoff/wentrim.toml. Two of them miss: a reference that ramps in within 1 us gives periods 81 % long at fast, and a reference lost while running gives periods 94 % short for about 150 ns before the latch stops the clock. Both stand in signoff/pending with their causes. doc/records.rst keeps the design-review runs (R x C spread, steps, noise, comparator delay).
 
 ## 4. Use
 
@@ -65,7 +90,18 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 
 ## 5. Simulation time
 
-TALLY
+One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine (`make sim`, ngspice with one thread). A whole sign-off run takes about 131 CPU minutes, which signoff spreads over 8 cores in about 20 minutes. The table below lists the transients of one run.
+
+| Bench | Transients | Of about |
+|---|---|---|
+| trim | 3 corners and 10 samples at tt, 8 or 9 codes each | 2.8 us |
+| drift | 3 corners, a trim of 8 or 9 codes and 9 points each | 2.8 us |
+| dac | 3 corners and 10 samples, one stepped run each | 192 us of the core alone |
+| modes | 3 corners, 11 runs each | 2.5 to 12.5 us |
+| osc, supply, startup, headroom | 3 corners each (headroom at slow, two codes) | 2.2 to 3.6 us |
+| powerup | 3 corners | 12.5 us |
+
+A run that stops early or prints an ngspice error fails its check. The oscillator rig sets trtol=1, because with the default about one whole-circuit transient in four stopped on a too-small timestep (doc/failures.rst, section 1.5).
 
 ## 6. Departures from the customer description
 
