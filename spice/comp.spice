@@ -1,17 +1,15 @@
 * ======================================================================
 * comp.spice  two-stage ramp comparator
 * ======================================================================
+
+* The third stage copies the mirror branch, so it trips when second
+* equals mirror and the systematic offset does not rest on an inverter
+* threshold.
 *
-* Gain chain: PMOS pair into diode loads, a current-mirror second stage
-* (second) loaded by rhigh, a third stage (third) whose devices copy the
-* mirror branch, then two inverters. The third stage trips exactly when
-* second equals mirror, so the systematic offset stays below about 1 mV
-* without relying on the inverter threshold.
-*
-* Key lone-device numbers (dev.sp, tt, 27 C, 1.2 V):
-*   pmos w=20u l=0.5u ng=2 at 2 uA    gm/ID 26.6  gm 53 uS  Vsg 0.34 V
-*   nmos w=2u  l=0.5u      at 4 uA    gm/ID 17.4  Vgs 0.33 V
-*   pmos w=10u l=1u   unit at 1 uA    gm/ID 23.6  Vsg 0.36 V
+* Operating points from doc/tables at tt (PMOS at 0.1 uA/um, NMOS at 2 uA/um)
+*   pmos l=0.5u   gm/ID 25   Vsg 0.35 V
+*   nmos l=0.5u   gm/ID 16   Vgs 0.33 V
+*   pmos l=1u     gm/ID 21   Vsg 0.38 V
 
 .subckt comp VDD VSS INP INM OUT PB RUN RUNB
 
@@ -65,5 +63,17 @@ XM15  second RUN    VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p
 XM16  third  RUNB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u   $ minimum
 XM17  left   RUNB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u   $ minimum
 XM18  right  RUNB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u   $ minimum
+
+* ----------------------------------------------------------------------
+* Wiring
+* ----------------------------------------------------------------------
+
+XWLEFT   left   VSS cparasitic c=3f
+XWRIGHT  right  VSS cparasitic c=3f
+XWSECOND second VSS cparasitic c=2f
+XWMIRROR mirror VSS cparasitic c=2f
+XWTHIRD  third  VSS cparasitic c=2f
+XWDRIVE  drive  VSS cparasitic c=2f
+XWTAIL   tail   VSS cparasitic c=5f
 
 .ends comp

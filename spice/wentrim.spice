@@ -18,4 +18,11 @@ XWIA   IA   VSS cparasitic c=40f
 XWIB   IB   VSS cparasitic c=40f
 XWREF  VREF VSS cparasitic c=60f
 XWPB   PB   VSS cparasitic c=80f
+XWCAH  CAH  VSS cparasitic c=10f
+XWCBH  CBH  VSS cparasitic c=10f
+XWRSA  RSTA VSS cparasitic c=15f
+XWRSB  RSTB VSS cparasitic c=15f
+XWRUN  RUN  VSS cparasitic c=30f
+XWRUNB RUNB VSS cparasitic c=30f
+XWBG   BG   VSS cparasitic c=10f
 .ends wentrim
