@@ -2,7 +2,7 @@
 # Makefile  Wentrim build, simulation and sign-off
 # =============================================================================
 PYTHON ?= python3
-CODE   ?= 65
+CODE   ?= 66
 CORNER ?= tt
 
 .PHONY: all netlists sim test check signoff tables clean

@@ -1,5 +1,5 @@
 * powerup.sp  self-biased start after a 10 us supply ramp, enable high
-.param code=65
+.param code=66
 .param ton=1n
 .param toff=1
 VDD vdd 0 pwl(0 0 10u {vdd})

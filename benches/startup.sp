@@ -1,5 +1,5 @@
 * startup.sp  first full-swing clock edge after enable
-.param code=65
+.param code=66
 .param ton=100n
 .param toff=1
 VDD vdd 0 {vdd}

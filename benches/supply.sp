@@ -1,5 +1,5 @@
 * supply.sp  average supply current of the running macro
-.param code=65
+.param code=66
 .param ton=50n
 .param toff=1
 VDD vdd 0 {vdd}

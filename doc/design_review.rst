@@ -29,7 +29,7 @@ The plan was read against the specification by reviewers with no part in it, and
    * - B3
      - At 1 pF and 2 uA the mirror noise alone gives 0.13 % cycle-to-cycle jitter.
      - serious
-     - C x VREF of 1.2 pC (4.6 pF and 0.35 pF of parasitics at 0.25 V), comparator noise budget 0.12 mV. The comparator reaches 313 uV so far, listed in signoff/pending.
+     - C x VREF of 1.2 pC (4.6 pF and 0.35 pF of parasitics at 0.25 V), comparator noise budget 0.12 mV. The comparator reaches 301 uV so far, listed in signoff/pending.
      - comparator bench noise figure; the model's jitter row is pending with the model
    * - B4
      - A 2 ns comparator delay is out of reach at a 2 mV/ns ramp.
@@ -99,7 +99,7 @@ The plan was read against the specification by reviewers with no part in it, and
    * - R2
      - The trim range has no allowance for offsets or mirror error.
      - serious
-     - Still open: the range R(0) / R(127) is 1.505 to 1.536 against an R x C spread of 1.517, and the capacitor is set so that both ends reach 4 MHz with about 0.3 % to spare. Listed in signoff/pending.
+     - Still open: the range R(0) / R(127) is 1.505 to 1.536 against an R x C spread of 1.517, and the capacitor is set so that both ends reach 4 MHz with about 0.6 % to spare. Listed in signoff/pending.
      - trim at slow and fast
    * - R3
      - EN low removes the bias that the glitch-free stop needs to finish the high phase.

@@ -36,3 +36,8 @@ About one whole-circuit transient in four stopped with "timestep too small" at t
 --------------------------------------------
 
 A .meas line with param= fails to insert its number when the deck runs from a .control section, so every derived figure read "failed". The decks now measure inside .control and derive figures with let.
+
+1.7 Comparator delay with wire loads
+------------------------------------
+
+The comparator's second and third stages run at 2 uA, so each femtofarad on their nodes costs about 0.15 ns. A first estimate of 2 fF on every internal net raised the delay at tt and code 64 from 5.38 to 6.00 ns, past the 6 ns budget. The estimate now follows the geometry of a compact layout, about 1 fF for a net under 10 um of Metal1 and 3 fF on the tail, which gives 5.68 ns (signoff sim comp, tt). The drawn comparator must confirm it, and a faster second stage is the fix if it does not.

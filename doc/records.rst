@@ -102,7 +102,7 @@ The noise bench runs .noise on charge output A at code 64, sensed by a noiseless
    * - current noise at 10 kHz
      - 35 times 2qI
    * - comparator input noise, tt
-     - 313 uV rms (budget 120 uV)
+     - 301 uV rms (budget 120 uV)
 
 1.4 Comparator delay (B4)
 -------------------------
@@ -118,19 +118,19 @@ The comp bench charges a 5 pF cap_cmim from a PMOS mirror stand-in at the slopes
      - Code 127 (ns)
      - Supply (uA)
    * - tt
-     - 6.12
-     - 5.38
-     - 4.79
+     - 6.48
+     - 5.68
+     - 5.04
      - 11.1
    * - slow
-     - 8.88
-     - 7.66
-     - 6.71
+     - 9.43
+     - 8.12
+     - 7.11
      - 7.6
    * - fast
-     - 4.63
-     - 4.20
-     - 3.80
+     - 4.93
+     - 4.44
+     - 4.01
      - 16.3
 
-The bench's stand-in current falls at the slow corner (1.41 mV/ns at code 64 against 2.18 at tt), so its slow delays are longer than the macro's own. At 27 C and 1.2 V (signoff sim comp at slow and fast with --at temp=27 --at vdd=1.2) the code-64 delay is 6.44 ns at ss and 4.47 ns at ff, a difference of 1.97 ns against the 0.6 ns budget. The stand-in's slopes there are 1.72 and 2.82 mV/ns, so the figure mixes the slope change with the comparator's own, and the budget is not shown to be met.
+The bench's stand-in current falls at the slow corner (1.41 mV/ns at code 64 against 2.18 at tt), so its slow delays are longer than the macro's own. At 27 C and 1.2 V (signoff sim comp at slow and fast with --at temp=27 --at vdd=1.2) the code-64 delay is 6.84 ns at ss and 4.70 ns at ff, a difference of 2.14 ns against the 0.6 ns budget. The stand-in's slopes there are 1.72 and 2.82 mV/ns, so the figure mixes the slope change with the comparator's own, and the budget is not shown to be met.

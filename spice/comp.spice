@@ -68,12 +68,14 @@ XM18  right  RUNB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p
 * Wiring
 * ----------------------------------------------------------------------
 
-XWLEFT   left   VSS cparasitic c=3f
-XWRIGHT  right  VSS cparasitic c=3f
-XWSECOND second VSS cparasitic c=2f
-XWMIRROR mirror VSS cparasitic c=2f
-XWTHIRD  third  VSS cparasitic c=2f
-XWDRIVE  drive  VSS cparasitic c=2f
-XWTAIL   tail   VSS cparasitic c=5f
+* Local nets run under 10 um of Metal1, about 1 fF each; the tail
+* joins the pair's fingers.
+XWLEFT   left   VSS cparasitic c=1f
+XWRIGHT  right  VSS cparasitic c=1f
+XWSECOND second VSS cparasitic c=1f
+XWMIRROR mirror VSS cparasitic c=1f
+XWTHIRD  third  VSS cparasitic c=1f
+XWDRIVE  drive  VSS cparasitic c=1f
+XWTAIL   tail   VSS cparasitic c=3f
 
 .ends comp

@@ -11,7 +11,7 @@ from .spice import CORNERS, Setup
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run Wentrim at one trim code.")
-    parser.add_argument("--code", type=int, default=65)
+    parser.add_argument("--code", type=int, default=66)
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     options = parser.parse_args(argv)
     os.environ["WENTRIM_CORNER"] = options.corner
