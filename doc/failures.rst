@@ -25,7 +25,7 @@ The 100 um long sink of the bias-good detector first had its gate on RUN. When R
 1.4 Mirror cascode headroom at low current
 ------------------------------------------
 
-At the slow corner and code 0 the mirror main device XM1 had only 22 to 28 mV of margin, because the cascode XM2 needed as much Vsg as XM1 and the cascode resistor drop falls with the current. XM2 (and its copies) now have their own wells, use the lowest-threshold length of 0.5 um and run at half the current density. The cascode resistor is 14.5 kOhm. The headroom bench gives 56.5 mV at code 0 and 91.4 mV at code 127 (signoff sim headroom, slow, schematic).
+At the slow corner and code 0 the mirror main device XM1 had only 22 to 28 mV of margin, because the cascode XM2 needed as much Vsg as XM1 and the cascode resistor drop falls with the current. XM2 (and its copies) now have their own wells, use the lowest-threshold length of 0.5 um and run at half the current density. The cascode resistor is 14.5 kOhm. The headroom bench gives 56.4 mV at code 0 and 87.5 mV at code 127 (signoff run, slow, schematic).
 
 1.5 ngspice stopped on a too-small timestep
 -------------------------------------------

@@ -45,10 +45,10 @@ The headroom bench runs the whole circuit at the slow corner at codes 0 and 127 
      - Least margin
      - Device
    * - 0
-     - 56.5 mV
+     - 56.4 mV
      - XM1, mirror main device
    * - 127
-     - 91.4 mV
+     - 87.5 mV
      - XMN, V-to-I device
 
-The figures come from ``signoff sim signoff/wentrim.toml headroom --corner slow`` on the schematic.
+The figures come from the headroom bench of the whole ``signoff run`` on the schematic, with the comparator's wire loads of doc/failures.rst section 1.7.

@@ -144,12 +144,10 @@ def main():
     share, extra_edges = enable_stop(setup, settled)
     print(f"en_stop_last_high_pct = {share:.2f}")
     print(f"en_stop_extra_edges = {extra_edges}")
-    latest, deviation = latch_states(setup, settled)
-    print(f"state_first_edge_us = {latest:.3f}")
-    print(f"state_dev_pct = {deviation:.3f}")
-    first, deviation = supply_dwell(setup, settled)
-    print(f"dwell_first_edge_us = {first:.3f}")
-    print(f"dwell_dev_pct = {deviation:.3f}")
+    for label, case in (("state", latch_states), ("dwell", supply_dwell)):
+        first, deviation = case(setup, settled)
+        print(f"{label}_first_edge_us = {first:.3f}")
+        print(f"{label}_dev_pct = {deviation:.3f}")
     return 0
 
 

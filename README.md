@@ -50,32 +50,32 @@ The macro pins are listed in the table below. The subcircuit is `wentrim VDD VSS
 
 ## 3. Results
 
-The table below gives each row of the specification from one whole run of `signoff run signoff/wentrim.toml` on the schematic, with the kit's models, before the first landing. The three corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 125 C, bcs). Trim rows run at 27 C and 1.2 V at each process corner, and mismatch rows take ten fixed-seed samples at tt. Worst is the value nearest its limit, with the corner where it falls.
+The table below gives each row of the specification from one whole run of `signoff run signoff/wentrim.toml` by .ci/run on a clean clone, on the schematic with the kit's models, before the first landing. The three corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 125 C, bcs). Trim rows run at 27 C and 1.2 V at each process corner, and mismatch rows take ten fixed-seed samples at tt. Worst is the value nearest its limit, with the corner where it falls.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| freq_trimmed | within 0.5 % | 0.011 % (code 65) | tt | met |
-| duty_cycle | 45 to 55 % | 49.89 % | slow | met |
-| trim_reach | within 0.5 % | 0.175 % (code 0) | fast | met |
-| trim_reach_mismatch | within 0.5 % | -0.133 % | tt, sample 1 | met |
+| freq_trimmed | within 0.5 % | -0.039 % (code 66) | tt | met |
+| duty_cycle | 45 to 55 % | 49.87 % | slow | met |
+| trim_reach | within 0.5 % | -0.124 % (code 0; slow at code 127, +0.061 %) | fast | met |
+| trim_reach_mismatch | within 0.5 % | -0.141 % | tt, sample 6 | met |
 | step_min | 0.1 % or more | 0.242 % | tt | met |
 | step_max | 0.4 % or less | 0.379 % | fast | met |
 | step_min_mismatch | 0.1 % or more | 0.111 % | tt, sample 6 | met |
 | step_max_mismatch | 0.4 % or less | 0.398 % | tt, sample 6 | met |
-| drift | within 3 % | -1.33 % | fast, 1.08 V, 125 C | met |
-| drift_temp_stretch (stretch) | within 1.5 % | -0.66 % | tt | met |
-| saturation | 50 mV or more | 56.4 mV (XM1, code 0) | slow | met |
+| drift | within 3 % | -1.69 % | fast, 1.08 V, 125 C | met |
+| drift_temp_stretch (stretch) | within 1.5 % | -0.76 % | tt | met |
+| saturation | 50 mV or more | 56.4 mV (XM1 at code 0; 87.5 mV, XMN at code 127) | slow | met |
 | first_edge | 2 us or less | 0.84 us | slow | met |
 | powerup | 2 us or less | 0.08 us | tt | met |
 | loop_stability | 45 deg or more | 79.6 deg | fast | met |
-| supply_current | 80 uA or less | 57.8 uA | tt | met |
+| supply_current | 80 uA or less | 58.4 uA | tt | met |
 | jitter | 0.1 % or less | not built | | pending |
 | model_agreement | within 1 % | not built | | pending |
 | logic_bench, logic_reset | 0 | not built | | pending |
 | flow_slack_slow, flow_slack_fast, flow_violations | 0 or more, 0 | not built | | pending |
 | core_area (reported) | | no layout yet | | |
 
-Every figure above comes from the schematic. The specification sets freq_trimmed and the stretch row on the extracted core, which is not drawn yet. The project's own mode-case rows are in signoff/wentrim.toml. Two of them miss: a reference that ramps in within 1 us gives periods 81 % long at fast, and a reference lost while running gives periods 94 % short for about 150 ns before the latch stops the clock. Both stand in signoff/pending with their causes. doc/records.rst keeps the design-review runs (R x C spread, steps, noise, comparator delay).
+Every figure above comes from the schematic. The specification sets freq_trimmed and the stretch row on the extracted core, which is not drawn yet. The project's own mode-case rows are in signoff/wentrim.toml. Two of them miss: a reference that ramps in within 1 us gives periods 81 % long at fast, and a reference lost while running gives periods up to 94 % short for about 150 ns before the latch stops the clock. Both stand in signoff/pending with their causes. doc/records.rst keeps the design-review runs (R x C spread, steps, noise, comparator delay).
 
 ## 4. Use
 
@@ -90,7 +90,7 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 
 ## 5. Simulation time
 
-One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine (`make sim`, ngspice with one thread). A whole sign-off run takes about 131 CPU minutes, which signoff spreads over 8 cores in about 20 minutes. The table below lists the transients of one run.
+One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine (`make sim`, ngspice with one thread). A whole sign-off run took 131 CPU minutes, which signoff spread over 8 cores in 20 minutes (time of `signoff run`, before the first landing). The table below lists the transients of one run.
 
 | Bench | Transients | Of about |
 |---|---|---|
