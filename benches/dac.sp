@@ -51,6 +51,6 @@ while code < 128
   print current >> dac_currents.txt
   let code = code + 1
 end
-echo "codes = 128"
+echo "codes = $&code"
 .endc
 .end

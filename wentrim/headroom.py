@@ -49,12 +49,9 @@ def margins(setup, code, devices):
     vectors = ["v(clk)"]
     for device in devices:
         vectors += [netlist.vector(device, "vds"), netlist.vector(device, "vdss")]
-    body = {
-        "circuit": oscillator.rig(code) + "\n.save " + " ".join(vectors),
-        "analysis": f"tran 1n {STOP_S} 0 1n",
-    }
-    data = setup.run(f"headroom_code{code}", f"* headroom at code {code}", body, vectors,
-                     stop=STOP_S)
+    circuit = oscillator.rig(code) + "\n.save " + " ".join(vectors)
+    data = setup.run(f"headroom_code{code}", f"* headroom at code {code}", circuit, vectors,
+                     STOP_S)
     times = data["scale"]
     rises = measure.crossings(times, data["v(clk)"], setup.vdd() / 2, "rise")
     if len(rises) <= SETTLE_EDGES:

@@ -26,14 +26,10 @@ def worst_deviation(period_list, settled):
 
 def run(setup, name, stop_s, vdd_source="VDD vdd 0 {vdd}", vref_source=None,
         disable_s=1.0, extra=""):
-    body = {
-        "circuit": oscillator.rig(CODE, vdd_source,
-                                  vref_source or f"VREFS vref_src 0 {REFERENCE}",
-                                  oscillator.ENABLE_S, disable_s) + "\n" + extra
-        + "\n.save v(clk)",
-        "analysis": f"tran 1n {stop_s} 0 1n",
-    }
-    data = setup.run(name, f"* mode case {name}", body, ["v(clk)"], stop=stop_s)
+    circuit = (oscillator.rig(CODE, vdd_source, vref_source or f"VREFS vref_src 0 {REFERENCE}",
+                              oscillator.ENABLE_S, disable_s)
+               + "\n" + extra + "\n.save v(clk)")
+    data = setup.run(name, f"* mode case {name}", circuit, ["v(clk)"], stop_s)
     return data["scale"], data["v(clk)"]
 
 

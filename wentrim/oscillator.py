@@ -27,11 +27,8 @@ def rig(code, vdd_source="VDD vdd 0 {vdd}", vref_source="VREFS vref_src 0 0.25",
 
 def clock(setup, code, name, stop_s=2.8e-6):
     """Transient of the whole circuit; returns the CLK waveform."""
-    body = {
-        "circuit": rig(code) + "\n.save v(clk)",
-        "analysis": f"tran 1n {stop_s} 0 1n",
-    }
-    return setup.run(name, f"* {name}: wentrim at code {code}", body, ["v(clk)"], stop=stop_s)
+    return setup.run(name, f"* {name}: wentrim at code {code}", rig(code) + "\n.save v(clk)",
+                     ["v(clk)"], stop_s)
 
 
 def frequency(setup, code, name=None):

@@ -16,12 +16,9 @@ def main(argv=None):
     options = parser.parse_args(argv)
     os.environ["WENTRIM_CORNER"] = options.corner
     setup = Setup.from_environment()
-    body = {
-        "circuit": oscillator.rig(options.code) + "\n.save v(clk) i(vidd)",
-        "analysis": "tran 1n 3u 0 1n",
-    }
-    data = setup.run(f"sim_code{options.code}", f"* wentrim at code {options.code}", body,
-                     ["v(clk)", "i(vidd)"], stop=3e-6)
+    circuit = oscillator.rig(options.code) + "\n.save v(clk) i(vidd)"
+    data = setup.run(f"sim_code{options.code}", f"* wentrim at code {options.code}", circuit,
+                     ["v(clk)", "i(vidd)"], 3e-6)
     times, clock = data["scale"], data["v(clk)"]
     period, duty = measure.period_and_duty(times, clock, setup.vdd() / 2,
                                            oscillator.SKIP_EDGES, oscillator.CYCLES)

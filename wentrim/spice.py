@@ -87,10 +87,10 @@ class Setup:
     def deck(self, title, body):
         return "\n".join([title, self.header, self.netlist, body, ".end", ""])
 
-    def run(self, name, title, body, vectors, timeout=1800, stop=None):
-        """Run one deck; return the saved vectors as lists of floats.
+    def run(self, name, title, circuit, vectors, stop_s, timeout=1800):
+        """Run one transient to stop_s; return the saved vectors as lists of floats.
 
-        With stop given, a transient that ends early counts as failed.
+        A transient that ends before stop_s counts as failed.
         """
         deck_path = self.folder / f"{name}.sp"
         data_path = self.folder / f"{name}.dat"
@@ -103,11 +103,11 @@ class Setup:
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
-            body["analysis"],
+            f"tran 1n {stop_s} 0 1n",
             f"wrdata {data_path} {' '.join(vectors)}",
             ".endc",
         ])
-        deck_path.write_text(self.deck(title, body["circuit"] + "\n" + control))
+        deck_path.write_text(self.deck(title, circuit + "\n" + control))
         spiceinit = self.folder / ".spiceinit"
         if not spiceinit.exists():
             kit_init = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -122,14 +122,22 @@ class Setup:
         log_path.write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+        # "singular matrix" is not matched: ngspice prints it as a warning
+        # while it steps gmin to an operating point and then goes on; a run
+        # that does abort is caught by its message or by its short time axis.
         for line in (result.stdout + result.stderr).splitlines():
             if re.search(r"^\s*Error|timestep too small|simulation\(s\) aborted", line, re.I):
                 raise SimulationError(f"{name}: {line.strip()}, see {log_path}")
         data = read_data(data_path, vectors)
-        if stop is not None and data["scale"][-1] < stop * (1 - 1e-6):
-            raise SimulationError(f"{name}: the transient ended at {data['scale'][-1]:.4g} s, "
-                                  f"before {stop:.4g} s")
+        check_end(name, data["scale"], stop_s)
         return data
+
+
+def check_end(name, times, stop_s):
+    """Fail a transient whose time axis stops short of stop_s."""
+    if not times or times[-1] < stop_s * (1 - 1e-6):
+        end = f"{times[-1]:.4g} s" if times else "no point"
+        raise SimulationError(f"{name}: the transient ended at {end}, before {stop_s:.4g} s")
 
 
 def read_data(path, vectors):

@@ -90,7 +90,7 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 
 ## 5. Simulation time
 
-One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine (`make sim`, ngspice with one thread). An earlier whole sign-off run took 131 CPU minutes, which signoff spread over 8 cores in 20 minutes (time of `signoff run` on an earlier state of the project, whose bench set may have differed). The latest `.ci/run` on a clean clone took 36 minutes on 8 cores, 2203 s of it in the spec check of `signoff run`, which is over the aim of 30 minutes; the CPU minutes of that run were not measured. The table below lists the transients of one run.
+One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine (`make sim`, ngspice with one thread). An earlier whole sign-off run took 131 CPU minutes, which signoff spread over 8 cores in 20 minutes (time of `signoff run` on an earlier state of the project, whose bench set may have differed). A `.ci/run` on a clean clone of main (the run of 2026-12-25 that started at 12:28 UTC, with the figures of the results table) took 36 minutes on 8 cores, 2203 s of it in the spec check of `signoff run`, which is over the aim of 30 minutes; the CPU minutes of that run were not measured. The table below lists the transients of one run.
 
 | Bench | Transients | Of about |
 |---|---|---|
