@@ -5,7 +5,7 @@ PYTHON ?= python3
 CODE   ?= 66
 CORNER ?= tt
 
-.PHONY: all netlists sim test check signoff tables clean
+.PHONY: all netlists sim test check signoff tables crossings clean
 
 all: netlists
 
@@ -35,3 +35,9 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+CROSSINGS = ff_hot_low,ss_bcs,ff_wcs,sf_cold,sf_hot,fs_cold,fs_hot
+
+crossings: netlists
+	signoff sim records/crossings.toml dac loop headroom startup comp latch \
+		--corner $(CROSSINGS) --out build/signoff/crossings
