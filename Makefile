@@ -40,4 +40,4 @@ CROSSINGS = ff_hot_low,ss_bcs,ff_wcs,sf_cold,sf_hot,fs_cold,fs_hot
 
 crossings: netlists
 	signoff sim records/crossings.toml dac loop headroom startup comp latch \
-		--corner $(CROSSINGS) --out build/signoff/crossings
+		--corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
