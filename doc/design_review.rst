@@ -111,3 +111,40 @@ The plan was read against the specification by reviewers with no part in it, and
      - serious
      - The headroom bench runs at codes 0 and 127 at the slow corner and reports the least margin.
      - headroom
+
+3. Review of the quarter trim DAC
+=================================
+
+The trim DAC was changed from halves to quarters to widen its range (section 2, C1 and D1). Before it was built, the new structure was read against the specification and the plan by a reviewer with no part in it. TRIM[4:0] drive five binary segments in every string, and TRIM[6:5] switch three thermometer copies (A, B and C, about 8.21, 7.32 and 6.52 times the main string) in parallel with the main string, so that each quarter divides R by about 1.1218. The reviewer found the ranges sound (1.578 at tt, 1.571 at slow and 1.588 at fast, with RC_fast(0) / RC_slow(127) of 1.031), the nominal steps within 0.341 to 0.380 % at tt, the largest at 0.394 % (fast, 125 C, code 126) and the smallest at 0.330 % (slow, -40 C), the second pole at VR above 80 MHz, and the leakage small. The faults found are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With a 16L segment of one unit, boundary steps of 0.020 to 0.024 % sigma and small rhigh units (2.1 % sigma), one of ten mismatch samples breaks 0.39 % in about 94 % of populations.
+     - serious
+     - Boundary steps set near 0.31 % by the copy ratios, the 16L segment built from four units (two in series, two in parallel) and the 8L from eight, rhigh about 100 um² in the main string and about 90 um² in each copy, for an estimated 0.015 to 0.035 chance that one of ten samples misses.
+     - step_max_mismatch and step_min_mismatch (locked), 10 samples at tt
+   * - Q2
+     - Switch on-resistance still moves the boundary steps (about 0.105 times the change of the summed on-resistance over F), with on-resistance at 1.34 to 1.55 times nominal at 125 C and 1.08 V and 0.78 to 0.82 times at -40 C and 1.32 V. Copy A's enable was a parallel pair and copy C's a series pair, so their changes differ.
+     - serious
+     - One enable path for each copy, decoded from the block's own inverters and placed at the VSS end, and each copy's always-on switch share of its fixed part at 2.09, 2.33 and 2.61 times the main string's, which holds every boundary step within 0.360 to 0.365 %.
+     - own dac step rows at every corner with 125 C and 1.08 V, and -40 C and 1.32 V
+   * - Q3
+     - The copies' rhigh shares were not given.
+     - minor
+     - Copy A 1.87 h at code 0 (2.09 h of its fixed part), copy B 2.09 h, copy C 2.33 h (2.33 h and 2.61 h of their fixed parts), each within 0.1 h, where h is rhigh's share of the main string's fixed part.
+     - own dac step rows at -40 and 125 C
+   * - Q4
+     - TRIM driven from outside the block gives the bypass and through gates a supply other than rdac's own.
+     - minor
+     - TRIM is buffered inside rdac, which gets a VDD port.
+     - dac bench at 1.08 and 1.32 V
+
+An enable at the VSS end lets a disabled copy float at VR, where the gate leakage of its switches flows into VR (failure 1.1 of the design failures). Each disabled copy is therefore held at VSS.
