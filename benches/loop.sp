@@ -18,7 +18,7 @@ XB6   t6 t6_src vdd 0 sg13g2_buf_1
 * the vtoi loop, broken at the OTA feedback input
 XOTA  vdd 0 vref fb vr bgn pb pc run runb ota
 XMIR  vdd 0 pb pc ia ib bgn bg run runb mirror
-XDAC  vr 0 t05 t05 t05 t05 t05 t05 t6 rdac
+XDAC  vr 0 vdd t05 t05 t05 t05 t05 t05 t6 rdac
 XWR   vr 0 cparasitic c=30f
 XRA   ia 0 0 rppd w=1u l=40u b=0
 XRB   ib 0 0 rppd w=1u l=40u b=0

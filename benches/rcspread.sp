@@ -3,7 +3,7 @@ VDD vdd 0 {vdd}
 VR  vr 0 0.25
 VT05 t05 0 0
 VT6  t6 0 0
-XDAC vr 0 t05 t05 t05 t05 t05 t05 t6 rdac
+XDAC vr 0 vdd t05 t05 t05 t05 t05 t05 t6 rdac
 VCA  ca 0 dc 0 ac 1
 XRAMP 0 ca cb 0 0 ramp
 

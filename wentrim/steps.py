@@ -9,7 +9,7 @@ from pathlib import Path
 from . import measure
 
 CODES = 128
-SHOWN = list(range(62, 66)) + list(range(119, 127))
+BOUNDARIES = (31, 63, 95)
 
 
 def read_currents(path):
@@ -33,13 +33,13 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     currents = read_currents(folder / "dac_currents.txt")
     steps = measure.steps_percent(currents)
-    for code in SHOWN:
-        print(f"step {code} to {code + 1}: {steps[code]:.4f} %")
     low = min(range(len(steps)), key=lambda k: steps[k])
     high = max(range(len(steps)), key=lambda k: steps[k])
     print(f"smallest at code {low}, largest at code {high}")
     print(f"current_code0_ua = {currents[0] * 1e6:.4f}")
     print(f"current_code127_ua = {currents[-1] * 1e6:.4f}")
+    for code in BOUNDARIES:
+        print(f"step_{code}_pct = {steps[code]:.4f}")
     print(f"step_min_pct = {steps[low]:.4f}")
     print(f"step_max_pct = {steps[high]:.4f}")
     return 0
