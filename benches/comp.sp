@@ -1,6 +1,6 @@
 comp ramp testbench
 * ======================================================================
-* comp.sp  ramp comparator delay, supply current and noise
+* comp.sp  ramp comparator delay, threshold, current and noise
 * ======================================================================
 
 .option method=gear reltol=1e-4 trtol=1
@@ -10,51 +10,60 @@ comp ramp testbench
 * ----------------------------------------------------------------------
 
 VDD    vdd    0  {vdd}
-VRUN   run    0  {vdd}
-VRUNB  runb   0  0
-VREF   vref   0  0.25
-
-* reset edge through a bench buffer
-VRST   rstin  0  pulse(0 {vdd} 0 100p 100p 5n 250n)
-XB1    rstb   rstin vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u  pd=8.6u
-XB2    rstb   rstin 0   0   sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u  pd=4.6u
-XB3    rst    rstb  vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=34.4u pd=34.4u
-XB4    rst    rstb  0   0   sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
+VEN    en     0  pwl(0 0 10n 0 10.1n {vdd})
+VBG    bg     0  {vdd}
+VREFS  vref_src 0 0.25
 
 * ----------------------------------------------------------------------
-* Ramp, reference and comparator at one trim code
+* Two-phase core at one ramp slope
 * ----------------------------------------------------------------------
 
-.subckt ramp_copy vdd vddc run runb vref rst inp inm out pb pc
-+ rset=231u
+* Each core is the macro without its V-to-I loop: the real ramp cell,
+* both comparators and the latch, with the macro's wire loads. The
+* charge currents are bench sources scaled with the capacitor corner,
+* as the trim scales I_R, so the slope is the same at every corner.
+* The comparators take their tail bias from a copy of the mirror's
+* input branch that carries the same current.
 
-* mirror input branch stand-in, bench only
-XP1    x      pb    vdd   vdd  sg13_lv_pmos w=100u l=1u   ng=10 as=30p ad=30p ps=206u pd=206u
-XP2    pb     pc    x     vdd  sg13_lv_pmos w=100u l=0.5u ng=10 as=30p ad=30p ps=206u pd=206u
-XRB    pb     pc    0     rppd w=1u l=58u    b=0
-XRS    pc     0     0     rppd w=1u l={rset} b=0
+.subckt core vdd vddc vref_src en bg ia ib cah cbh vref clk slope=2.1
+XRREF  vref_src vref 0 rppd w=1u l=76.5u b=0
+XCDEC  vref 0 cap_cmim w=36.5u l=36.5u
 
-* ramp
-XPR    source pb    vdd   vdd  sg13_lv_pmos w=100u l=1u   ng=10 as=30p ad=30p ps=206u pd=206u
-XPC    inp    pc    source vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=30p ad=30p ps=206u pd=206u
-XCR    inp    0     cap_cmim w=57.7u l=57.7u
-XSW    inp    rst   0     0    sg13_lv_nmos w=10u  l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+* mirror input branch
+IR     pc     0     {slope*4.7p*1e6*cap_cpara}
+XM1    x      pb    vdd   vdd  sg13_lv_pmos w=100u l=1u   ng=10 as=30p ad=30p ps=206u pd=206u
+XM2    pb     pc    x     x    sg13_lv_pmos w=200u l=0.5u ng=20 as=60p ad=60p ps=412u pd=412u
+XRB    pb     pc    0     rppd w=1u l=56u b=0
 
-* filtered reference
-XRV    vref   inm   0     rppd w=1u l=77.3u b=0
-XCV    inm    0     cap_cmim w=36.5u l=36.5u
+* charge outputs
+IA     vdd    ia    {slope*4.7p*1e6*cap_cpara}
+IB     vdd    ib    {slope*4.7p*1e6*cap_cpara}
 
-XC     vddc   0     inp   inm  out  pb  run  runb  comp
-Xw     out    0     cparasitic c=10f
-.ends ramp_copy
+XRAMP  0      ia    ib    rsta rstb ramp
+XCMPA  vddc   0     ia    vref cah  pb   run  runb comp
+XCMPB  vdd    0     ib    vref cbh  pb   run  runb comp
+XLAT   vdd    0     en    bg   cah  cbh  rsta rstb clk run runb latch
 
-* codes 0, 64 and 127 (the stand-in resistor sets I_R)
+XWIA   ia     0     cparasitic c=40f
+XWIB   ib     0     cparasitic c=40f
+XWREF  vref   0     cparasitic c=60f
+XWPB   pb     0     cparasitic c=80f
+XWCAH  cah    0     cparasitic c=10f
+XWCBH  cbh    0     cparasitic c=10f
+XWRSA  rsta   0     cparasitic c=15f
+XWRSB  rstb   0     cparasitic c=15f
+XWRUN  run    0     cparasitic c=30f
+XWRUNB runb   0     cparasitic c=30f
+XWCLK  clk    0     cparasitic c=20f
+.ends core
+
+* slopes of codes 0, 64 and 127 at the trimmed point, in mV/ns
 VDDC0    vddc0    0  {vdd}
 VDDC64   vddc64   0  {vdd}
 VDDC127  vddc127  0  {vdd}
-XR0    vdd vddc0   run runb vref rst inp0   inm0   out0   pb0   pc0   ramp_copy rset=308u
-XR64   vdd vddc64  run runb vref rst inp64  inm64  out64  pb64  pc64  ramp_copy rset=231u
-XR127  vdd vddc127 run runb vref rst inp127 inm127 out127 pb127 pc127 ramp_copy rset=176u
+XR0    vdd vddc0   vref_src en bg ia0   ib0   cah0   cbh0   vref0   clk0   core slope=1.7
+XR64   vdd vddc64  vref_src en bg ia64  ib64  cah64  cbh64  vref64  clk64  core slope=2.1
+XR127  vdd vddc127 vref_src en bg ia127 ib127 cah127 cbh127 vref127 clk127 core slope=2.6
 
 * ----------------------------------------------------------------------
 * Noise copy
@@ -62,18 +71,19 @@ XR127  vdd vddc127 run runb vref rst inp127 inm127 out127 pb127 pc127 ramp_copy 
 
 * A very slow bench loop holds the third stage at VDD/2 for the .noise
 * operating point. Its corner lies far below 1 kHz, so it does not shape
-* the noise band.
+* the noise band. The loop resistor is kept at 1 MOhm because the input
+* pair's gate leakage through 1 GOhm moves the point off balance.
+IRN    pcn    0     {2.1*4.7p*1e6*cap_cpara}
 XPN1   xn     pbn   vdd   vdd  sg13_lv_pmos w=100u l=1u   ng=10 as=30p ad=30p ps=206u pd=206u
-XPN2   pbn    pcn   xn    vdd  sg13_lv_pmos w=100u l=0.5u ng=10 as=30p ad=30p ps=206u pd=206u
-XRBN   pbn    pcn   0     rppd w=1u l=58u    b=0
-XRSN   pcn    0     0     rppd w=1u l=231u  b=0
-XRVN   vref   inmn  0     rppd w=1u l=77.3u  b=0
+XPN2   pbn    pcn   xn    xn   sg13_lv_pmos w=200u l=0.5u ng=20 as=60p ad=60p ps=412u pd=412u
+XRBN   pbn    pcn   0     rppd w=1u l=56u b=0
+XRVN   vref_src inmn 0    rppd w=1u l=76.5u b=0
 XCVN   inmn   0     cap_cmim w=36.5u l=36.5u
 BBAL   balance 0    v = 0.25 - 0.02*(v(xn.third) - {vdd/2})
-RBAL   balance hold 1e9 noisy=0
+RBAL   balance hold 1e6 noisy=0
 CBAL   hold   0     1
 VNI    inpn   hold  dc 0 ac 1
-XN     vdd    0     inpn  inmn outn pbn run  runb  comp
+XN     vdd    0     inpn  inmn outn pbn vdd  0     comp
 Xwn    outn   0     cparasitic c=10f
 
 * ----------------------------------------------------------------------
@@ -83,28 +93,36 @@ Xwn    outn   0     cparasitic c=10f
 .control
 set num_threads=1
 
-* delay after the second ramp, which follows one reset and recovery
-tran 50p 500n
+* second ramp of phase A, after one whole period
+tran 0.1n 560n
 let vhalf = v(vdd)[0]/2
-meas tran cross0   when v(inp0)=v(inm0)       rise=2
-meas tran edge0    when v(out0)=$&vhalf       rise=2
-meas tran cross64  when v(inp64)=v(inm64)     rise=2
-meas tran edge64   when v(out64)=$&vhalf      rise=2
-meas tran cross127 when v(inp127)=v(inm127)   rise=2
-meas tran edge127  when v(out127)=$&vhalf     rise=2
-meas tran low0     when v(inp0)=0.1           rise=2
-meas tran high0    when v(inp0)=0.2           rise=2
-meas tran low64    when v(inp64)=0.1          rise=2
-meas tran high64   when v(inp64)=0.2          rise=2
-meas tran low127   when v(inp127)=0.1         rise=2
-meas tran high127  when v(inp127)=0.2         rise=2
-meas tran ivdd64   avg i(VDDC64) from=5n to=255n
+meas tran cross0   when v(ia0)=v(vref0)       rise=2
+meas tran edge0    when v(cah0)=$&vhalf       rise=2
+meas tran cross64  when v(ia64)=v(vref64)     rise=2
+meas tran edge64   when v(cah64)=$&vhalf      rise=2
+meas tran cross127 when v(ia127)=v(vref127)   rise=2
+meas tran edge127  when v(cah127)=$&vhalf     rise=2
+meas tran low0     when v(ia0)=0.1            rise=2
+meas tran high0    when v(ia0)=0.2            rise=2
+meas tran low64    when v(ia64)=0.1           rise=2
+meas tran high64   when v(ia64)=0.2           rise=2
+meas tran low127   when v(ia127)=0.1          rise=2
+meas tran high127  when v(ia127)=0.2          rise=2
+meas tran ramp64   find v(ia64)   at=edge64
+meas tran ref64    find v(vref64) at=edge64
+meas tran clk1     when v(clk64)=$&vhalf      rise=1
+meas tran clk2     when v(clk64)=$&vhalf      rise=2
+meas tran clkf     when v(clk64)=$&vhalf      fall=1
+meas tran ivdd64   avg i(VDDC64) from=clk1 to=clk2
 let delay_code0_ns   = (edge0 - cross0)*1e9
 let delay_code64_ns  = (edge64 - cross64)*1e9
 let delay_code127_ns = (edge127 - cross127)*1e9
 let slope_code0      = 1e-7/(high0 - low0)
 let slope_code64     = 1e-7/(high64 - low64)
 let slope_code127    = 1e-7/(high127 - low127)
+let threshold_mv     = (ramp64 - ref64)*1e3
+let period_ns        = (clk2 - clk1)*1e9
+let duty_pct         = (clkf - clk1)/(clk2 - clk1)*100
 let idd_ua           = -ivdd64*1e6
 echo "delay_code0_ns = $&delay_code0_ns"
 echo "delay_code64_ns = $&delay_code64_ns"
@@ -112,6 +130,9 @@ echo "delay_code127_ns = $&delay_code127_ns"
 echo "slope_code0_mv_ns = $&slope_code0"
 echo "slope_code64_mv_ns = $&slope_code64"
 echo "slope_code127_mv_ns = $&slope_code127"
+echo "threshold_mv = $&threshold_mv"
+echo "period_ns = $&period_ns"
+echo "duty_pct = $&duty_pct"
 echo "idd_ua = $&idd_ua"
 
 * input-referred noise, third-stage output integrated from 1 kHz to 10 GHz

@@ -1,15 +1,19 @@
 * ======================================================================
-* comp.spice  two-stage ramp comparator
+* comp.spice  three-stage ramp comparator
 * ======================================================================
 
-* The third stage copies the mirror branch, so it trips when second
-* equals mirror and the systematic offset does not rest on an inverter
-* threshold.
+* The first stage sets the noise, the matching and most of the delay.
+* Its loads take their gates from the midpoint of the two gain
+* resistors, so they carry the common mode only and the resistors,
+* which carry no bias current, set the differential gain.
 *
-* Operating points from doc/tables at tt (PMOS at 0.1 uA/um, NMOS at 2 uA/um)
-*   pmos l=0.5u   gm/ID 25   Vsg 0.35 V
-*   nmos l=0.5u   gm/ID 16   Vgs 0.33 V
-*   pmos l=1u     gm/ID 21   Vsg 0.38 V
+* The third stage copies the second stage's diode, so its trip sits at
+* the second stage's balance and not on an inverter threshold.
+*
+* Operating points at tt, 27 C
+*   input pair    4 uA each, gm/ID 23, 0.38 mV pair sigma
+*   loads         4 uA each, gm/ID 9, 0.83 mV pair sigma at a third of the pair's gm
+*   second stage  2.5 uA tail
 
 .subckt comp VDD VSS INP INM OUT PB RUN RUNB
 
@@ -18,51 +22,58 @@
 * ----------------------------------------------------------------------
 
 * tail
-XMT   tail   PB     VDD  VDD  sg13_lv_pmos w=40u  l=1u    ng=4 as=12p   ad=12p   ps=82.4u pd=82.4u  $ four PB units, 4 uA
+XMT   tail   PB     VDD   VDD  sg13_lv_pmos w=80u  l=1u    ng=8 as=24p   ad=24p   ps=164.8u pd=164.8u $ eight PB units, 8 uA for the noise
 
 * input pair
-XM1   left   INP    tail VDD  sg13_lv_pmos w=20u  l=0.5u  ng=2 as=6p    ad=6p    ps=41.2u pd=41.2u  $ weak inversion, gm/ID 26
-XM2   right  INM    tail VDD  sg13_lv_pmos w=20u  l=0.5u  ng=2 as=6p    ad=6p    ps=41.2u pd=41.2u  $ weak inversion, gm/ID 26
+XM1   left   INP    tail  VDD  sg13_lv_pmos w=40u  l=1u    ng=4 as=12p   ad=12p   ps=82.4u pd=82.4u   $ weak inversion, 40 um2 for matching
+XM2   right  INM    tail  VDD  sg13_lv_pmos w=40u  l=1u    ng=4 as=12p   ad=12p   ps=82.4u pd=82.4u   $ matches XM1
 
-* diode loads
-XM3   left   left   VSS  VSS  sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u   $ gm/ID 17, gain about 1.5
-XM4   right  right  VSS  VSS  sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u   $ gm/ID 17, gain about 1.5
+* common-mode loads
+XM3   left   middle VSS   VSS  sg13_lv_nmos w=4u   l=8u    ng=1 as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u    $ strong inversion, low gm against the pair
+XM4   right  middle VSS   VSS  sg13_lv_nmos w=4u   l=8u    ng=1 as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u    $ matches XM3
+
+* gain resistors
+XR1   left   middle VSS   rppd w=0.5u l=60u b=0                                                          $ 31 kOhm, sets the 3.5 ns first-stage pole
+XR2   right  middle VSS   rppd w=0.5u l=60u b=0                                                          $ matches XR1
+
+* ----------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------
+
+XMB   bias   PB     VDD   VDD  sg13_lv_pmos w=5u   l=1u    ng=1 as=1.5p  ad=1.5p  ps=10.6u pd=10.6u   $ half a PB unit
+XMBN  bias   bias   VSS   VSS  sg13_lv_nmos w=1u   l=2u    ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u    $ diode for the NMOS sinks
 
 * ----------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------
 
-XM5   second right  VSS  VSS  sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u   $ copy of XM4, 1:1
-XM6   mirror left   VSS  VSS  sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u   $ copy of XM3, 1:1
-XM7   mirror mirror VDD  VDD  sg13_lv_pmos w=2u   l=0.26u ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u   $ small, low cap on mirror
-XM8   second mirror VDD  VDD  sg13_lv_pmos w=2u   l=0.26u ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u   $ matches XM7
+XM7   sink   bias   VSS   VSS  sg13_lv_nmos w=3.5u l=2u    ng=1 as=1.05p ad=1.05p ps=7.6u  pd=7.6u    $ 2.5 uA tail
+XM5   trip   left   sink  VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u    $ weak inversion, divided by the first-stage gain
+XM6   second right  sink  VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u    $ matches XM5
+XM8   trip   trip   VDD   VDD  sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u    $ mirror diode
+XM9   second trip   VDD   VDD  sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u    $ matches XM8
 
-* The load keeps second in its linear range before the crossing, so the
-* node never rails and its lag stays near R*C (about 1 ns).
-XRY   second mirror VSS  rhigh w=0.5u l=37u b=0                                                     $ 100 kOhm
+* The resistor holds second within about 0.1 V of trip before the
+* crossing, so the node never rails and needs no long slew.
+XRY   second trip   VSS   rhigh w=0.5u l=30u b=0                                                         $ 82 kOhm, low capacitance
 
 * ----------------------------------------------------------------------
 * Third stage and output
 * ----------------------------------------------------------------------
 
-XM9   third  second VDD  VDD  sg13_lv_pmos w=2u   l=0.26u ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u   $ copy of XM7
-XM10  third  left   VSS  VSS  sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u   $ copy of XM6
-
-* Inverter threshold is set near the mirror voltage (about 0.75 V) so that
-* XM9 and XM10 see the same drain voltages as XM7 and XM6 at the trip.
-XM11  drive  third  VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u   $ strong, high threshold
-XM12  drive  third  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u   $ weak, high threshold
-XM13  OUT    drive  VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u   $ drives 10 fF
-XM14  OUT    drive  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u   $ drives 10 fF
+XM10  third  second VDD   VDD  sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u    $ copy of XM9
+XM11  third  bias   VSS   VSS  sg13_lv_nmos w=1u   l=2u    ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u    $ 0.7 uA, trips just before balance
+XM12  drive  third  VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u  pd=1.6u    $ light load on third
+XM13  drive  third  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u    $ light load on third
+XM14  OUT    drive  VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u    $ drives the latch and 10 fF
+XM15  OUT    drive  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u    $ drives the latch and 10 fF
 
 * ----------------------------------------------------------------------
 * Disable
 * ----------------------------------------------------------------------
 
-XM15  second RUN    VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u   $ minimum
-XM16  third  RUNB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u   $ minimum
-XM17  left   RUNB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u   $ minimum
-XM18  right  RUNB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u   $ minimum
+XM16  second RUN    VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u    $ minimum
+XM17  third  RUNB   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u    $ minimum, holds OUT low
 
 * ----------------------------------------------------------------------
 * Wiring
@@ -73,7 +84,7 @@ XM18  right  RUNB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p
 XWLEFT   left   VSS cparasitic c=1f
 XWRIGHT  right  VSS cparasitic c=1f
 XWSECOND second VSS cparasitic c=1f
-XWMIRROR mirror VSS cparasitic c=1f
+XWTRIP   trip   VSS cparasitic c=1f
 XWTHIRD  third  VSS cparasitic c=1f
 XWDRIVE  drive  VSS cparasitic c=1f
 XWTAIL   tail   VSS cparasitic c=3f
