@@ -15,7 +15,7 @@ With the TRIM6 switch at the VSS end of the copy string, a disabled copy floated
 1.2 Bias-good counted the start-up current
 ------------------------------------------
 
-A PMOS copy of the mirror cannot tell the start-up current from I_R, so with VREF missing the start-up current alone raised bias-good. Bias-good now comes from XMNS, a 1/16 copy of the V-to-I device that carries only current through the trim resistor. Its drain feeds a PMOS diode and copy, so XMNS stays saturated and its share of I_R does not move with the detector state. In the first version XMNS worked into a pull-up and sat in triode, where it took a varying 4 % of I_R.
+A PMOS copy of the mirror cannot tell the start-up current from I_R, so with VREF missing the start-up current alone raised bias-good. Bias-good now comes from XMNS, a copy of the V-to-I device that carries only current through the trim resistor (twelve of its fingers in series, 1/96 of its current since the review of the first cut). Its drain feeds a PMOS diode and copy, so XMNS stays saturated and its share of I_R does not move with the detector state. In the first version XMNS worked into a pull-up and sat in triode, where it took a varying 4 % of I_R.
 
 1.3 Bias-good glitch on enable
 ------------------------------
