@@ -69,9 +69,10 @@ let own_b_ps = sqrt(var_b[last])/2*1e12
 let common_ps = sqrt(var_c[last])/2*1e12
 let charge_path_ps = sqrt(var_a[last] + var_b[last] + var_c[last])/2*1e12
 
-* reset kT/C of a 5 pF ramp capacitor at the code-64 slope
-let slope = $charge/5p
-let ktc_ps = sqrt(1.380649e-23*(273.15 + $temp)/5p)/slope*1e12
+* reset kT/C of the ramp cell's 4.59 pF timing capacitor at the code-64 slope
+let cramp = 4.59p
+let slope = $charge/cramp
+let ktc_ps = sqrt(1.380649e-23*(273.15 + $temp)/cramp)/slope*1e12
 
 * spectra at 1 MHz as multiples of 2qI (100 Hz at index 0, 50 a decade)
 let ratio_a_1meg = noise1.sa[200]/$shot
