@@ -19,8 +19,8 @@ The plan was read against the specification by reviewers with no part in it, and
    * - B1
      - A 7-bit series DAC with steps of 0.4 % or less spans 1.508, while the slow and fast corners need about 1.53.
      - serious
-     - TRIM6 switches a scaled copy of the string in parallel with it (section 4.2 of the architecture).
-     - dac at every corner (codes 62 to 65 and 119 to 127 printed), trim at slow and fast
+     - A scaled copy of the string switched in parallel with it, since the review of the first cut three thermometer copies on TRIM[6:5] (section 3).
+     - dac at every corner (steps where a copy switches printed), trim at slow and fast
    * - B2
      - rsil and rppd have the same sign of temperature coefficient, so no series ratio cancels.
      - serious
@@ -99,8 +99,8 @@ The plan was read against the specification by reviewers with no part in it, and
    * - R2
      - The trim range has no allowance for offsets or mirror error.
      - serious
-     - Still open: the range R(0) / R(127) is 1.505 to 1.536 against an R x C spread of 1.517, and the capacitor is set so that both ends reach 4 MHz with about 0.6 % to spare. Listed in signoff/pending.
-     - trim at slow and fast
+     - Trim DAC in quarters, range about 1.58 at tt against an R x C spread of 1.517 (section 3, and D1 in section 2).
+     - trim at slow and fast; trim with 10 samples at slow and fast (recorded)
    * - R3
      - EN low removes the bias that the glitch-free stop needs to finish the high phase.
      - serious
@@ -111,6 +111,76 @@ The plan was read against the specification by reviewers with no part in it, and
      - serious
      - The headroom bench runs at codes 0 and 127 at the slow corner and reports the least margin.
      - headroom
+
+2. Review of the first cut
+==========================
+
+The first cut was simulated at conditions that CI does not use, and its mismatch, noise and delay spread were measured against the trim margins. A second reader then recomputed the revised budgets of the plan by hand. The findings of both readings (C1 to C6 and D1 to D5) are listed in the table below, with the fix in the design and the row or recorded run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Fifteen mismatch draws at tt and code 64 spread the frequency by 3.1 % sigma. Each comparator's threshold had about 8 mV sigma, set by its 1 um x 0.5 um NMOS loads and second stage behind a first-stage gain of 1.5, and the OTA offset about 3.5 mV, while the corners trim with 0.06 and 0.12 % to spare.
+     - serious
+     - Offset budget of the architecture (section 4.6). The OTA input pair is 80 um x 2 um with 6 um x 16 um sinks, the mirror input device 200 um x 2 um, and the comparator has a 40 um x 1 um input pair with resistor-set gain and long common-mode loads. The trim range is widened (C5, D1).
+     - own rows freq_spread_mismatch, vtoi_offset, vtoi_mirror_error, vtoi_bg_share and comp_threshold at tt, 10 samples; trim with 10 samples at slow and fast (recorded)
+   * - C2
+     - The step from code 63 to 64 is 0.51 to 0.58 % at 125 C and 1.08 V, because it carries the summed on-resistance of all six main switches.
+     - serious
+     - Trim DAC in quarters with one enable path for each copy and each copy's always-on switch share scaled with it (section 3, Q2).
+     - own rows step_max_supply_temp and step_min_supply_temp at every corner over -40 and 125 C and 1.08 and 1.32 V
+   * - C3
+     - The jitter estimate is 0.13 % cycle-to-cycle. The comparator's 301 uV gives about 0.107 %, and the charge path about 0.076 %, 70 % of it common to both outputs.
+     - serious
+     - Jitter budget of the architecture (section 4.5). The comparator is redesigned for 150 uV, and the charge path is held to 80 ps for each half period.
+     - own rows comp_noise and charge_path_noise at tt; noise per source recorded
+   * - C4
+     - The bias-good copy, one 4 um finger beside XMN's four 10 um fingers, takes 5.05 % of I_R at -40 C and 6.32 % at 125 C, about -80 ppm/K on the frequency.
+     - serious
+     - XMNS is twelve fingers like XMN's in series, 1/96 of its current (1.03 % of I_R), and the rhigh shares are set again.
+     - own row vtoi_bg_share; drift at every corner
+   * - C5
+     - In ten samples the largest step was 0.398 % and the smallest 0.111 %, with no margin.
+     - serious
+     - Boundary steps near 0.31 % by the copy ratios, the 16L and 8L segments built from several units, and larger rhigh units (section 3, Q1).
+     - step_max_mismatch and step_min_mismatch (locked), with the margin recorded
+   * - C6
+     - The comparator delay differs by 2.1 ns between ss and ff at 27 C and 1.2 V, about 1.7 % of the trim range, and the comparator bench's stand-in ramp hid about 1 ns of delay seen in the whole circuit.
+     - serious
+     - Comparator redesign with C1 and C3. The comp bench uses the real ramp cell, both comparators and the latch with the macro's wire loads.
+     - own rows comp_delay and comp_delay_spread at tt, slow and fast, 27 C and 1.2 V
+   * - D1
+     - The range left at each end was overstated, because the range of 1.54 in the plan holds no switch resistance.
+     - serious
+     - Trim DAC in quarters, range about 1.58 at tt with near-uniform steps (section 3).
+     - trim_reach (locked); trim with 10 samples at slow and fast (recorded)
+   * - D2
+     - A step window of 0.13 to 0.37 % cannot hold with a nominal largest step of 0.38 %.
+     - minor
+     - The window for ten samples is 0.12 to 0.39 %, with the nominal largest step at 0.38 %.
+     - step_max_mismatch and step_min_mismatch (locked), with the margin recorded
+   * - D3
+     - The charge-path target of 62 ps was below its own floor of about 72 ps, reset kT/C is 14 ps and not 28, and the reference noise on its decoupling capacitor was missing.
+     - minor
+     - 80 ps for the charge path with the mirror gate filtered inside the start-up time, 113 ps in all for each half period.
+     - own row charge_path_noise; noise per source recorded
+   * - D4
+     - The mirror and the bias-good copy were under-budgeted, at 0.64 % and 0.34 % sigma in ten draws.
+     - serious
+     - Mirror budget 0.4 % and a copy share of about 1 %, 0.55 % on the frequency in all (C1, C4).
+     - own rows vtoi_mirror_error, vtoi_bg_share and freq_spread_mismatch; first_edge at slow
+   * - D5
+     - With rhigh in the main string's fixed part only, the 63 to 64 step moves with rhigh against rppd.
+     - serious
+     - Each copy carries its own rhigh share, set with the main string's (section 3, Q3).
+     - own dac step rows at every corner over -40 and 125 C and 1.08 and 1.32 V
 
 3. Review of the quarter trim DAC
 =================================
