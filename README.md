@@ -110,7 +110,7 @@ Two parts of the circuit differ from the customer's description, because the kit
 | Description | Design | Reason |
 |---|---|---|
 | rppd and rsil in series | rppd and rhigh in series | rsil (+3100 ppm/K) and rppd (+170 ppm/K) have the same sign, so no series ratio cancels (SG13G2 Process Specification, sections 2.7 to 2.9) |
-| seven binary-weighted segments, each bypassed by a switch | six bypassed binary segments, and a seventh bit that switches a scaled copy of the string in parallel | a 7-bit series DAC with steps of 0.4 % or less spans at most 1.508, and the slow and fast corners need about 1.52 |
+| seven binary-weighted segments, each bypassed by a switch | five bypassed binary segments on TRIM[4:0], and TRIM[6:5] switching in up to three scaled copies of the string in parallel | a 7-bit series DAC with steps of 0.4 % or less spans at most 1.508, while the slow and fast corners need about 1.52 and the mismatch offsets about 1.3 % more at each end |
 
 ## 7. Documents
 
