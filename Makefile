@@ -5,7 +5,7 @@ PYTHON ?= python3
 CODE   ?= 66
 CORNER ?= tt
 
-.PHONY: all netlists sim test check signoff tables crossings clean
+.PHONY: all netlists sim test check signoff tables crossings trim-samples clean
 
 all: netlists
 
@@ -41,3 +41,7 @@ CROSSINGS = ff_hot_low,ss_bcs,ff_wcs,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: netlists
 	signoff sim records/crossings.toml dac loop headroom startup comp latch \
 		--corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+
+trim-samples: netlists
+	signoff sim signoff/wentrim.toml trim --corner slow,fast --samples 10 \
+		--out build/signoff/trim_samples
