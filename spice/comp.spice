@@ -54,8 +54,11 @@ XM8   trip   trip   VDD   VDD  sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.6p  ad=0.6p
 XM9   second trip   VDD   VDD  sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u    $ matches XM8
 
 * The resistor holds second within about 0.1 V of trip before the
-* crossing, so the node never rails and needs no long slew.
-XRY   second trip   VSS   rhigh w=0.5u l=30u b=0                                                         $ 82 kOhm, low capacitance
+* crossing, so the node never rails and needs no long slew. It is rppd
+* because the third stage trips a fixed current step before balance,
+* and a high-poly load (-2300 ppm/K, +/-24.5 %) let that step reach
+* 30 mV at the input at ff and 125 C, ahead of the ramp crossing.
+XRY   second trip   VSS   rppd w=0.5u l=158u b=0                                                         $ 82 kOhm, tracks the first-stage resistors
 
 * ----------------------------------------------------------------------
 * Third stage and output
