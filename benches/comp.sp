@@ -72,14 +72,17 @@ XR127  vdd vddc127 vref_src en bg ia127 ib127 cah127 cbh127 vref127 clk127 core 
 * A very slow bench loop holds the third stage at VDD/2 for the .noise
 * operating point. Its corner lies far below 1 kHz, so it does not shape
 * the noise band. The loop resistor is kept at 1 MOhm because the input
-* pair's gate leakage through 1 GOhm moves the point off balance.
+* pair's gate leakage through 1 GOhm moves the point off balance. The
+* loop gain is 1 V/V because the third stage settles the input trip
+* offset divided by that gain away from VDD/2, and at 0.02 V/V a 10 mV
+* offset put it at the rail, where its gain collapses.
 IRN    pcn    0     {2.1*4.7p*1e6*cap_cpara}
 XPN1   xn     pbn   vdd   vdd  sg13_lv_pmos w=100u l=1u   ng=10 as=30p ad=30p ps=206u pd=206u
 XPN2   pbn    pcn   xn    xn   sg13_lv_pmos w=200u l=0.5u ng=20 as=60p ad=60p ps=412u pd=412u
 XRBN   pbn    pcn   0     rppd w=1u l=56u b=0
 XRVN   vref_src inmn 0    rppd w=1u l=76.5u b=0
 XCVN   inmn   0     cap_cmim w=36.5u l=36.5u
-BBAL   balance 0    v = 0.25 - 0.02*(v(xn.third) - {vdd/2})
+BBAL   balance 0    v = 0.25 - 1*(v(xn.third) - {vdd/2})
 RBAL   balance hold 1e6 noisy=0
 CBAL   hold   0     1
 VNI    inpn   hold  dc 0 ac 1

@@ -25,47 +25,47 @@
 XMT   tail   PB     VDD   VDD  sg13_lv_pmos w=80u  l=1u    ng=8 as=24p   ad=24p   ps=164.8u pd=164.8u $ eight PB units, 8 uA for the noise
 
 * input pair
-XM1   left   INP    tail  VDD  sg13_lv_pmos w=40u  l=1u    ng=4 as=12p   ad=12p   ps=82.4u pd=82.4u   $ weak inversion, 40 um2 for matching
-XM2   right  INM    tail  VDD  sg13_lv_pmos w=40u  l=1u    ng=4 as=12p   ad=12p   ps=82.4u pd=82.4u   $ matches XM1
+XM1 left INP tail VDD sg13_lv_pmos w=40u l=1u ng=8 as=12.0p ad=12.0p ps=84.8u pd=84.8u
+XM2 right INM tail VDD sg13_lv_pmos w=50u l=1u ng=10 as=15.0p ad=15.0p ps=106.0u pd=106.0u
 
 * common-mode loads
-XM3   left   middle VSS   VSS  sg13_lv_nmos w=4u   l=8u    ng=1 as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u    $ strong inversion, low gm against the pair
-XM4   right  middle VSS   VSS  sg13_lv_nmos w=4u   l=8u    ng=1 as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u    $ matches XM3
+XM3 left middle VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM4 right middle VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * gain resistors
-XR1   left   middle VSS   rppd w=0.5u l=60u b=0                                                          $ 31 kOhm, sets the 3.5 ns first-stage pole
-XR2   right  middle VSS   rppd w=0.5u l=60u b=0                                                          $ matches XR1
+XR1 left middle VSS rppd w=0.5u l=110u b=0
+XR2 right middle VSS rppd w=0.5u l=110u b=0
 
 * ----------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------
 
 XMB   bias   PB     VDD   VDD  sg13_lv_pmos w=5u   l=1u    ng=1 as=1.5p  ad=1.5p  ps=10.6u pd=10.6u   $ half a PB unit
-XMBN  bias   bias   VSS   VSS  sg13_lv_nmos w=1u   l=2u    ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u    $ diode for the NMOS sinks
+XMBN bias bias VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * ----------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------
 
-XM7   sink   bias   VSS   VSS  sg13_lv_nmos w=3.5u l=2u    ng=1 as=1.05p ad=1.05p ps=7.6u  pd=7.6u    $ 2.5 uA tail
-XM5   trip   left   sink  VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u    $ weak inversion, divided by the first-stage gain
-XM6   second right  sink  VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u    $ matches XM5
-XM8   trip   trip   VDD   VDD  sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u    $ mirror diode
-XM9   second trip   VDD   VDD  sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u    $ matches XM8
+XM7 sink bias VSS VSS sg13_lv_nmos w=7u l=4u ng=1 as=2.1p ad=2.1p ps=14.6u pd=14.6u
+XM5 trip left sink VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
+XM6 second right sink VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
+XM8 trip trip VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM9 second trip VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * The resistor holds second within about 0.1 V of trip before the
 * crossing, so the node never rails and needs no long slew. It is rppd
 * because the third stage trips a fixed current step before balance,
 * and a high-poly load (-2300 ppm/K, +/-24.5 %) let that step reach
 * 30 mV at the input at ff and 125 C, ahead of the ramp crossing.
-XRY   second trip   VSS   rppd w=0.5u l=158u b=0                                                         $ 82 kOhm, tracks the first-stage resistors
+XRY second trip VSS rppd w=0.5u l=220u b=0
 
 * ----------------------------------------------------------------------
 * Third stage and output
 * ----------------------------------------------------------------------
 
-XM10  third  second VDD   VDD  sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u    $ copy of XM9
-XM11  third  bias   VSS   VSS  sg13_lv_nmos w=1u   l=2u    ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u    $ 0.7 uA, trips just before balance
+XM10 third second VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM11 third bias VSS VSS sg13_lv_nmos w=2.3u l=4u ng=1 as=0.69p ad=0.69p ps=5.2u pd=5.2u
 XM12  drive  third  VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u  pd=1.6u    $ light load on third
 XM13  drive  third  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u    $ light load on third
 XM14  OUT    drive  VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u    $ drives the latch and 10 fF
