@@ -36,8 +36,12 @@ XM2    pb     pc    x     x    sg13_lv_pmos w=200u l=0.5u ng=20 as=60p ad=60p ps
 XRB    pb     pc    0     rppd w=1u l=56u b=0
 
 * charge outputs
-IA     vdd    ia    {slope*4.7p*1e6*cap_cpara}
-IB     vdd    ib    {slope*4.7p*1e6*cap_cpara}
+* They start with EN. The latch may rest in either state at the DC
+* point, and with its reset off an ideal source held on there charged
+* the ramp to 4.2 V, which shifted the phase count of the measures. The
+* first phase can be A or B, so the clock fall is taken after clk1.
+IA     vdd    ia    pwl(0 0 10n 0 10.1n {slope*4.7p*1e6*cap_cpara})
+IB     vdd    ib    pwl(0 0 10n 0 10.1n {slope*4.7p*1e6*cap_cpara})
 
 XRAMP  0      ia    ib    rsta rstb ramp
 XCMPA  vddc   0     ia    vref cah  pb   run  runb comp
@@ -115,7 +119,7 @@ meas tran ramp64   find v(ia64)   at=edge64
 meas tran ref64    find v(vref64) at=edge64
 meas tran clk1     when v(clk64)=$&vhalf      rise=1
 meas tran clk2     when v(clk64)=$&vhalf      rise=2
-meas tran clkf     when v(clk64)=$&vhalf      fall=1
+meas tran clkf     when v(clk64)=$&vhalf      fall=1 td=$&clk1
 meas tran ivdd64   avg i(VDDC64) from=clk1 to=clk2
 let delay_code0_ns   = (edge0 - cross0)*1e9
 let delay_code64_ns  = (edge64 - cross64)*1e9
