@@ -41,3 +41,13 @@ A .meas line with param= fails to insert its number when the deck runs from a .c
 ------------------------------------
 
 The comparator's second and third stages run at 2 uA, so each femtofarad on their nodes costs about 0.15 ns. A first estimate of 2 fF on every internal net raised the delay at tt and code 64 from 5.38 to 6.00 ns, past the 6 ns budget. The estimate now follows the geometry of a compact layout, about 1 fF for a net under 10 um of Metal1 and 3 fF on the tail, which gives 5.68 ns (signoff sim comp, tt). The drawn comparator must confirm it, and a faster second stage is the fix if it does not.
+
+1.8 Comparator fired ahead of the crossing at ff, 125 C
+-------------------------------------------------------
+
+The third stage trips a fixed current step before the second stage's balance, and that step reaches the input divided by the gain of the first two stages. The second stage's load was rhigh (-2300 ppm/K), so its gain fell from 1.36 at tt to 0.58 at ff and 125 C, and the early trip grew from 7.6 to 32 mV. That is more than the comparator's lag times the ramp slope, so at the slope of code 0 the output switched before the ramp reached VREF. The load is now rppd, which tracks the first-stage gain resistors, the third-stage step is smaller, and the lead that offsets the delay comes from the input pair's width ratio of 9 to 7, which does not depend on the gain behind it. The code-0 delay at ff, 125 C and 1.32 V is 4.64 ns (signoff sim comp at fast).
+
+1.9 Noise bench held the comparator off balance
+-----------------------------------------------
+
+The .noise copy of the comparator is held near its trip point by a slow bench loop. With a loop gain of 0.02 the third stage settled about 50 times the comparator's static offset away from VDD/2, at 1.14 V, where the small-signal gain to it is 11 instead of 372, so the input-referred noise read 215 uV instead of 65 uV. The loop gain is now 1, which leaves the third stage within 15 mV of VDD/2. The loop's corner is far below 1 kHz, so it does not shape the noise band.
