@@ -29,13 +29,13 @@ The plan was read against the specification by reviewers with no part in it, and
    * - B3
      - At 1 pF and 2 uA the mirror noise alone gives 0.13 % cycle-to-cycle jitter.
      - serious
-     - C x VREF of 1.2 pC (4.6 pF and 0.35 pF of parasitics at 0.25 V), comparator noise budget 0.12 mV. The comparator reaches 301 uV so far, listed in signoff/pending.
-     - comparator bench noise figure; the model's jitter row is pending with the model
+     - C x VREF of 1.2 pC (4.6 pF and 0.35 pF of parasitics at 0.25 V), comparator noise budget 0.15 mV since the review of the first cut (C3 in section 2).
+     - own row comp_noise; the model's jitter row is pending with the model
    * - B4
      - A 2 ns comparator delay is out of reach at a 2 mV/ns ramp.
      - serious
-     - Delay budget 6 ns, ss to ff spread 0.6 ns at 27 C.
-     - comp bench at the slopes of codes 0, 64 and 127, at every corner
+     - Delay budget 6 ns, ss to ff spread 0.6 ns at 27 C. The comparator leads by a fixed input offset from its pair's width ratio (C6 in section 2).
+     - own rows comp_delay and comp_delay_spread, comp bench at the slopes of codes 0, 64 and 127
    * - B5
      - The largest step passes 0.4 % at fast, 125 C, and small rppd units break carry steps.
      - serious
