@@ -2,9 +2,9 @@
 * mirror.spice  low-voltage cascode PMOS mirror, start-up, bias-good
 * ======================================================================
 * PC is the input: the drain of the V-to-I device pulls I_R out of it.
-* BGN takes a 1/11 share of I_R from a copy of the V-to-I device, so
-* bias-good sees the current through the trim resistor and never the
-* start-up current.
+* BGN carries the current of XMNS, a copy of the V-to-I device at 1/96
+* of its size that takes 0.6 to 0.9 % of I_R, so bias-good sees the
+* current through the trim resistor and never the start-up current.
 
 .subckt mirror VDD VSS PB PC IA IB BGN BG RUN RUNB
 
@@ -35,9 +35,12 @@ XGN2 STUP BG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u 
 * bias-good threshold
 * The long sink has its gate on VDD: on RUN its channel charge would
 * kick bgc high and let one clock edge out before the bias is good.
-XMBD BGN BGN VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u      ; small gate, the copy is about 60 nA
-XMBC bgc BGN VDD VDD sg13_lv_pmos w=8u l=0.5u ng=8 as=2.4p ad=2.4p ps=20.8u pd=20.8u    ; eight XMBD fingers, about 6 % of I_R
-XMBR bgc VDD VSS VSS sg13_lv_nmos w=0.15u l=100u ng=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u ; 0.15 to 0.2 uA at every corner, under half the least normal copy
+* XMBR must stay under half the saturated XMBC current at code 0 on
+* every corner, so bias-good asserts once the copy reaches 35 to 45 %
+* of its code-0 value.
+XMBD BGN BGN VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u      ; small gate, the copy is 55 to 110 nA
+XMBC bgc BGN VDD VDD sg13_lv_pmos w=8u l=0.5u ng=8 as=2.4p ad=2.4p ps=20.8u pd=20.8u    ; eight XMBD fingers, 0.46 to 0.9 uA saturated
+XMBR bgc VDD VSS VSS sg13_lv_nmos w=0.15u l=100u ng=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u ; about 0.2 uA with bgc at mid-rail, 0.25 uA at most
 XCBG bgc VSS cap_cmim w=8u l=8u                                                          ; 100 fF, bias-good waits about 100 ns for a steady copy
 XMBO bgc RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; holds bias-good low while stopped
 XMBU BGN RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; diode gate off while stopped

@@ -5,9 +5,9 @@
 .subckt ota VDD VSS INP INM VR BGN PB PC RUN RUNB
 
 * V-to-I devices
-* XMNS is a series stack of twelve fingers like those of XMN, so it
-* takes 1/96 of XMN's current (1.03 % of I_R) and tracks it over
-* temperature and process.
+* XMNS is a series stack of twelve fingers like those of XMN, 1/96 of
+* its size. It takes 0.6 to 0.9 % of I_R over code and corner and
+* tracks XMN over temperature and process.
 XMN      PC          OUT         VR         VSS  sg13_lv_nmos w=40u l=1u   ng=8 as=12p   ad=12p   ps=84.8u pd=84.8u  $ weak inversion at 10 uA, Vdsat near its floor
 XMNS1    BGN         OUT         bgs1       VSS  sg13_lv_nmos w=5u  l=1u   ng=1 as=1.5p  ad=1.5p  ps=10.6u pd=10.6u
 XMNS2    bgs1        OUT         bgs2       VSS  sg13_lv_nmos w=5u  l=1u   ng=1 as=1.5p  ad=1.5p  ps=10.6u pd=10.6u

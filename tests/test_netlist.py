@@ -45,3 +45,9 @@ def test_extracted_names_are_recognised():
     assert headroom.is_logic("TRIM3")
     assert not headroom.is_logic("fold_left")
     assert not headroom.is_logic("xcore_gate")
+
+
+def test_series_stack_judged_at_its_drain_end():
+    devices = headroom.analog_devices([f"{CASES}/stack.spice"])
+    paths = sorted(d["path"] for d in devices)
+    assert paths == ["xdut.xcore.xm1", "xdut.xcore.xm2", "xdut.xcore.xmn", "xdut.xcore.xms1"]

@@ -36,7 +36,21 @@ def analog_devices(netlist_files, core="xdut.xcore"):
                if d["path"].startswith(core + ".")]
     if not devices:
         raise measure.MeasureError(f"no devices found under {core}")
-    return [d for d in devices if not (is_logic(d["gate"]) or is_logic(d["drain"]))]
+    analog = [d for d in devices if not (is_logic(d["gate"]) or is_logic(d["drain"]))]
+    return [d for d in analog if not inside_stack(d, analog)]
+
+
+def inside_stack(device, devices):
+    """True for a finger of a series stack with one gate below its drain end.
+
+    Fingers in series on one gate act as one long device, which leaves
+    saturation at its drain end first; the fingers below run in triode
+    by design, so only the drain-end finger is judged.
+    """
+    parent = device["path"].rsplit(".", 1)[0]
+    return any(other is not device and other["path"].rsplit(".", 1)[0] == parent
+               and other["gate"] == device["gate"] and other["source"] == device["drain"]
+               for other in devices)
 
 
 def netlist_files(setup):
