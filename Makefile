@@ -5,7 +5,7 @@ PYTHON ?= python3
 CODE   ?= 66
 CORNER ?= tt
 
-.PHONY: all netlists sim test check signoff tables crossings clean
+.PHONY: all netlists sim test check signoff tables crossings clean gds
 
 all: netlists
 
@@ -16,6 +16,9 @@ spice/rdac.spice: scripts/gen_rdac.py
 
 sim: netlists
 	$(PYTHON) -m wentrim.sim --code $(CODE) --corner $(CORNER)
+
+gds: netlists
+	$${PYTHON_EXE:-$(PYTHON)} layout/vtoi.py
 
 tables:
 	$(PYTHON) scripts/tables.py
