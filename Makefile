@@ -19,6 +19,7 @@ sim: netlists
 
 gds: netlists
 	$${PYTHON_EXE:-$(PYTHON)} layout/vtoi.py
+	$(PYTHON) layout/rules.py build/gds/vtoi.gds vtoi
 
 tables:
 	$(PYTHON) scripts/tables.py
