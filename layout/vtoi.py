@@ -27,8 +27,10 @@ METAL1   = (8, 0)
 PSD      = (14, 0)
 VIA1     = (19, 0)
 METAL2   = (10, 0)
+VIA2     = (29, 0)
+METAL3   = (30, 0)
 NWELL    = (31, 0)
-PIN      = {METAL1: (8, 2), METAL2: (10, 2)}
+PIN      = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 GRID     = 0.005
 
@@ -125,6 +127,23 @@ class Drawing:
 
     def rect(self, layer, x0, y0, x1, y1):
         self.shapes.append(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def via1(self, x, y):
+        self.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect(METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.rect(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def via2(self, x, y):
+        self.rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.rect(METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def poly_contact(self, x0, x1, y0, y1):
+        """Gate pad past the end of a finger, one contact in its middle, Metal1 over it."""
+        x, y = (x0 + x1) / 2, (y0 + y1) / 2
+        self.rect(GATPOLY, x0, y0, x1, y1)
+        self.rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.rect(METAL1, x - 0.13, y - 0.15, x + 0.13, y + 0.15)
 
     def tap(self, kind, x, y, length):
         """Horizontal tap strip, 1 um wide (NBL.a for the N-well tie)."""
@@ -263,41 +282,120 @@ def mirror_rows():
 
 
 def mirror_array(d, x0, y0):
-    """Cascodes over and under the two main rows, each cascode finger in a well of its own."""
+    """Cascodes under and over the two main rows, each cascode finger in a well of its own.
+
+    Buses on Metal3 run along the array: the cascode drains (PB, IA, IB) outside it, and the
+    nodes between main device and cascode (x, xa, xb) in the gaps beside the main rows.
+    """
     main = d.kit.cell("pmos", model="sg13_lv_pmos", w="10u", l="2u", ng="1")
     cascode = d.kit.cell("pmos", model="sg13_lv_pmos", w="10u", l="0.5u", ng="1")
+    tie = d.kit.cell("ntap1", w="1u", l="1u")
     rows = mirror_rows()
-    columns = len(rows[0])
-    width = columns * PITCH_M
+    width = len(rows[0]) * PITCH_M
+    right = x0 + width
+    drain = {"1": "PB", "A": "IA", "B": "IB"}
+    node = {"1": "x", "A": "xa", "B": "xb"}
 
-    # lower cascode row, N-well ties under each finger
-    y = y0
-    for k, unit in enumerate(rows[0]):
+    # levels
+    low = y0 + 3.0                      # lower cascode tie
+    tap1 = low + 14.7                   # main well tie under the main rows
+    row1, row2 = tap1 + 2.0, tap1 + 14.0
+    tap2 = tap1 + 26.0
+    high = tap2 + 3.7                   # upper cascode
+    outer = {"PB": (y0 + 0.4, high + 15.0), "IA": (y0 + 1.2, high + 14.2), "IB": (y0 + 2.0, high + 13.4)}
+    inner = {"x": (low + 13.5, tap2 - 0.9), "xa": (low + 14.2, tap2 - 0.2), "xb": (low + 15.0, tap2 + 1.4)}
+    for net, levels in list(outer.items()) + list(inner.items()):
+        for level in levels:
+            d.rect(METAL3, x0 - 5.0, level - 0.2, right + 4.0, level + 0.2)
+
+    for k in range(len(rows[0])):
         x = x0 + k * PITCH_M
-        d.place(d.kit.cell("ntap1", w="1u", l="1u"), x + 0.09, y)
-        d.rect(NWELL, x - 0.31, y - 0.24, x + 1.49, y + 2.0)
-        d.place(cascode, x, y + 2.0)
-    y += 2.0 + 10.0 + 2.7
+        lower, upper = rows[0][k], rows[1][k]
 
-    # main rows in one well
-    well = y
-    d.tap("ntap1", x0, y, width - 2 * 0.5)
-    y += 2.0
-    for row in rows:
-        for k, unit in enumerate(row):
-            d.place(main, x0 + k * PITCH_M, y)
-        y += 10.0 + 2.0
-    d.tap("ntap1", x0, y, width - 2 * 0.5)
-    d.rect(NWELL, x0 - 0.5, well - 0.5, x0 + width, y + 1.5)
-    y += 1.0 + 2.7
+        # cascodes, wells tied to their sources
+        d.place(tie, x + 0.09, low)
+        d.rect(NWELL, x - 0.31, low - 0.24, x + 1.49, low + 2.0)
+        d.place(cascode, x, low + 2.0)
+        d.place(cascode, x, high)
+        d.rect(NWELL, x - 0.31, high + 9.0, x + 1.49, high + 12.24)
+        d.place(tie, x + 0.09, high + 11.0)
+        d.rect(METAL1, x + 0.85, low + 0.5, x + 1.11, low + 2.05)
+        d.rect(METAL1, x + 0.85, high + 9.95, x + 1.11, high + 11.5)
+        for unit, bottom, top in ((lower, low + 2.0, low + 12.0), (upper, high, high + 10.0)):
+            d.poly_contact(x + 0.34, x + 0.84, top + 0.18 if bottom < tap1 else bottom - 0.8,
+                           top + 0.8 if bottom < tap1 else bottom - 0.18)
+        if lower == "D":
+            d.rect(METAL1, x + 0.07, low + 0.5, x + 0.33, low + 2.05)
+            d.rect(METAL1, x + 0.07, high + 9.95, x + 0.33, high + 11.5)
 
-    # upper cascode row
-    for k, unit in enumerate(rows[1]):
-        x = x0 + k * PITCH_M
-        d.place(cascode, x, y)
-        d.rect(NWELL, x - 0.31, y + 9.0, x + 1.49, y + 12.24)
-        d.place(d.kit.cell("ntap1", w="1u", l="1u"), x + 0.09, y + 11.0)
-    return y + 12.5, width
+        # main rows, gates joined in poly across the gap
+        d.place(main, x, row1)
+        d.place(main, x, row2)
+        d.rect(GATPOLY, x + 0.34, row1 + 10.0, x + 2.34, row2)
+        for cx in (x + 0.72, x + 1.80):
+            d.rect(CONT, cx, row1 + 10.92, cx + 0.16, row1 + 11.08)
+
+        # sources to the main well ties
+        for y, level in ((row1 + 0.5, tap1 + 0.5), (row2 + 9.5, tap2 + 0.5)):
+            d.via1(x + 0.15, y)
+            d.via1(x + 0.15, level)
+            d.rect(METAL2, x + 0.05, min(y, level), x + 0.25, max(y, level))
+        if lower == "D":
+            for y, level in ((row1 + 0.5, tap1 + 0.5), (row2 + 9.5, tap2 + 0.5)):
+                d.via1(x + 2.53, y)
+                d.via1(x + 2.53, level)
+                d.rect(METAL2, x + 2.43, min(y, level), x + 2.63, max(y, level))
+            continue
+
+        # main drains down and up to their cascodes, tapped onto the node buses
+        for unit, y, turn, end, level in ((lower, row1 + 0.5, low + 13.0, low + 11.5, inner[node[lower]][0]),
+                                          (upper, row2 + 9.5, high - 1.3, high + 0.5, inner[node[upper]][1])):
+            d.via1(x + 2.53, y)
+            d.rect(METAL2, x + 2.43, min(y, turn) - 0.1, x + 2.63, max(y, turn) + 0.1)
+            d.rect(METAL2, x + 0.93, turn - 0.1, x + 2.63, turn + 0.1)
+            d.rect(METAL2, x + 0.93, min(turn, end) - 0.1, x + 1.13, max(turn, end) + 0.1)
+            d.via1(x + 1.03, end)
+            d.via2(x + 2.53, level)
+
+        # cascode drains out to the drain buses
+        for unit, y, level in ((lower, low + 2.5, outer[drain[lower]][0]), (upper, high + 9.5, outer[drain[upper]][1])):
+            d.via1(x + 0.15, y)
+            d.rect(METAL2, x + 0.05, min(y, level) - 0.1, x + 0.25, max(y, level) + 0.1)
+            d.via2(x + 0.15, level)
+
+    # gate buses: PB along the middle of the main rows, PC over each cascode row
+    d.rect(METAL1, x0, row1 + 10.6, right + 1.3, row1 + 11.4)
+    d.rect(METAL1, x0, low + 12.35, right - 2.5, low + 12.65)
+    d.rect(METAL1, x0, high - 0.65, right - 2.5, high - 0.35)
+
+    # well ties in the main well, and their VDD strap
+    d.tap("ntap1", x0, tap1, width - 2 * 0.5)
+    d.tap("ntap1", x0, tap2, width - 2 * 0.5)
+    d.rect(NWELL, x0 - 0.5, tap1 - 0.5, right, tap2 + 1.5)
+
+    # bus ends: each net joined from its lower level to its upper one
+    for offset, (net, levels) in enumerate(list(outer.items())):
+        xs = right + 1.0 + offset * 0.8
+        d.rect(METAL2, xs - 0.1, levels[0] - 0.1, xs + 0.1, levels[1] + 0.1)
+        for level in levels:
+            d.via2(xs, level)
+    xs = right + 1.0
+    d.via1(xs, row1 + 11.0)
+    for offset, (net, levels) in enumerate(list(inner.items())):
+        xs = x0 - 1.0 - offset * 0.8
+        d.rect(METAL2, xs - 0.1, levels[0] - 0.1, xs + 0.1, levels[1] + 0.1)
+        for level in levels:
+            d.via2(xs, level)
+    xs = x0 - 4.0
+    d.rect(METAL1, xs - 0.15, low + 12.35, x0 + 0.2, low + 12.65)
+    d.rect(METAL1, xs - 0.15, high - 0.65, x0 + 0.2, high - 0.35)
+    d.rect(METAL1, xs - 0.15, low + 12.35, xs + 0.15, high - 0.35)
+    d.port("PC", METAL1, xs, (low + high) / 2, 0.3)
+    d.port("PB", METAL3, right, outer["PB"][0], 0.4)
+    d.port("IA", METAL3, right, outer["IA"][0], 0.4)
+    d.port("IB", METAL3, right, outer["IB"][0], 0.4)
+    d.port("VDD", METAL1, x0 + 1.0, tap1 + 0.5, 0.6)
+    return high + 15.5, width
 
 
 PAIR = [["D", "P", "M", "M", "P", "P", "M", "M", "P", "D"],
