@@ -138,9 +138,9 @@ class Drawing:
         self.rect(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
         self.rect(METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
-    def poly_contact(self, x0, x1, y0, y1):
-        """Gate pad past the end of a finger, one contact in its middle, Metal1 over it."""
-        x, y = (x0 + x1) / 2, (y0 + y1) / 2
+    def poly_contact(self, x0, x1, y0, y1, y=None):
+        """Gate pad past the end of a finger, one contact on it, Metal1 over the contact."""
+        x, y = (x0 + x1) / 2, (y0 + y1) / 2 if y is None else y
         self.rect(GATPOLY, x0, y0, x1, y1)
         self.rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         self.rect(METAL1, x - 0.13, y - 0.15, x + 0.13, y + 0.15)
@@ -402,18 +402,50 @@ PAIR = [["D", "P", "M", "M", "P", "P", "M", "M", "P", "D"],
         ["D", "M", "P", "P", "M", "M", "P", "P", "M", "D"]]
 
 def input_pair(d, x0, y0):
-    """OTA input pair in common centroid, both halves in the tail well."""
+    """OTA input pair in common centroid around a shared tie of the tail well."""
     unit = d.kit.cell("pmos", model="sg13_lv_pmos", w="10u", l="2u", ng="1")
-    width = len(PAIR[0]) * 3.4
-    d.tap("ntap1", x0, y0, width - 0.6)
-    y = y0 + 2.0
-    for row in PAIR:
-        for k, _ in enumerate(row):
-            d.place(unit, x0 + k * 3.4, y)
-        y += 12.0
-    d.tap("ntap1", x0, y, width - 0.6)
-    d.rect(NWELL, x0 - 0.5, y0 - 0.5, x0 + width, y + 1.5)
-    return y + 1.5, width
+    pitch = 3.4
+    width = len(PAIR[0]) * pitch
+    right = x0 + width
+    row1, tap, row2 = y0 + 5.6, y0 + 16.6, y0 + 18.6
+    gates = {"P": (y0 + 4.7, y0 + 29.5), "M": (y0 + 3.9, y0 + 30.3), "D": (y0 + 4.7, y0 + 29.5)}
+    drains = {"P": (y0 + 0.4, y0 + 32.0), "M": (y0 + 1.2, y0 + 31.2)}
+    for net, left, end in (("P", x0 - 1.5, right - 0.6), ("M", x0 + 0.2, right + 0.5)):
+        for level in gates[net]:
+            d.rect(METAL1, left, level - 0.15, end, level + 0.15)
+    for levels in drains.values():
+        for level in levels:
+            d.rect(METAL3, x0 - 1.5, level - 0.2, right + 1.5, level + 0.2)
+
+    for k in range(len(PAIR[0])):
+        x = x0 + k * pitch
+        for side, (row, unit_name) in enumerate(((row1, PAIR[0][k]), (row2, PAIR[1][k]))):
+            d.place(unit, x, row)
+            gate = gates[unit_name][side]
+            if side == 0:
+                d.poly_contact(x + 0.34, x + 2.34, gate - 0.3, row - 0.18, gate)
+            else:
+                d.poly_contact(x + 0.34, x + 2.34, row + 10.18, gate + 0.3, gate)
+
+            # sources to the tail tie, drains out to the drain buses
+            source, end = (row + 9.5, row + 12.0) if side == 0 else (row + 0.5, row + 10.0)
+            d.via1(x + 0.15, source)
+            d.via1(x + 0.15, tap + 0.5)
+            d.rect(METAL2, x + 0.05, min(source, tap + 0.5), x + 0.25, max(source, tap + 0.5))
+            drain = row + 0.5 if side == 0 else row + 9.5
+            d.via1(x + 2.53, drain)
+            level = tap + 0.5 if unit_name == "D" else drains[unit_name][side]
+            d.rect(METAL2, x + 2.43, min(drain, level) - 0.1, x + 2.63, max(drain, level) + 0.1)
+            (d.via1 if unit_name == "D" else d.via2)(x + 2.53, level)
+
+    d.tap("ntap1", x0, tap, width - 0.6)
+    d.rect(NWELL, x0 - 0.5, row1 - 0.6, right, row2 + 10.6)
+
+    # gate buses joined at the sides
+    for xs, net in ((x0 - 1.2, "P"), (right + 0.2, "M")):
+        d.rect(METAL1, xs - 0.15, gates[net][0] - 0.15, xs + 0.15, gates[net][1] + 0.15)
+    d.port("VREF", METAL1, x0 - 1.2, gates["P"][0], 0.3)
+    return y0 + 33.0, width + 2.0
 
 
 # -----------------------------------------------------------------------------
