@@ -70,6 +70,7 @@ class Kit:
         self.layout.dbu = 0.001
         self.cells = {}
         self.boxes = {}
+        self.polys = {}
 
     def cell(self, kind, **params):
         key = (kind, tuple(sorted(params.items())))
@@ -91,6 +92,8 @@ class Kit:
                         shape.box = box.enlarged(0, grow)
             self.cells[key] = name
             self.boxes[name] = self.layout.cell(index).bbox().to_dtype(0.001)
+            poly = db.Region(self.layout.cell(index).begin_shapes_rec(self.layout.layer(*GATPOLY)))
+            self.polys[name] = poly.bbox().to_dtype(0.001)
         return self.cells[key]
 
     def device(self, model, params):
@@ -118,6 +121,7 @@ class Drawing:
         self.placed = []
         self.shapes = []
         self.labels = []
+        self.pads = {}
 
     def place(self, name, x, y, rotation=0):
         self.placed.append((name, grid(x), grid(y), rotation))
@@ -151,9 +155,10 @@ class Drawing:
         self.place(name, x, y)
         return name
 
-    def port(self, net, layer, x, y, size=0.6):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        self.rect(PIN[layer], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    def port(self, net, layer, x, y, size=0.6, height=None):
+        height = height or size
+        self.rect(layer, x - size / 2, y - height / 2, x + size / 2, y + height / 2)
+        self.rect(PIN[layer], x - size / 2, y - height / 2, x + size / 2, y + height / 2)
         self.labels.append(gdstk.Label(net, (x, y), layer=PIN[layer][0], texttype=PIN[layer][1]))
 
     def write(self, path):
@@ -171,15 +176,18 @@ class Drawing:
 # -----------------------------------------------------------------------------
 # Plain device rows
 # -----------------------------------------------------------------------------
-def device_rows(d, names, x0, y0, width, well):
-    """Devices in rows over tap strips: a P+ tie under NMOS, an N-well tie and one well under PMOS."""
+def device_rows(d, devices, x0, y0, width, well):
+    """Devices in rows over tap strips: a P+ tie under NMOS, an N-well tie and one well under PMOS.
+
+    Every gate gets a poly bar over its fingers with one contact, the pad kept in d.pads.
+    """
     rows, row, used = [], [], 0.0
-    for name in names:
-        size = d.box(name).width() + 0.8
+    for device in devices:
+        size = d.box(d.kit.device(device[2], device[3])).width() + 0.8
         if row and used + size > width:
             rows.append(row)
             row, used = [], 0.0
-        row.append(name)
+        row.append(device)
         used += size
     rows.append(row)
 
@@ -188,9 +196,17 @@ def device_rows(d, names, x0, y0, width, well):
         d.tap("ntap1" if well else "ptap1", x0, y, width)
         base = y + 1.6
         x, top = x0, base
-        for name in row:
-            box = d.box(name)
-            d.place(name, x - box.left, base - box.bottom)
+        for device in row:
+            name = d.kit.device(device[2], device[3])
+            box, poly = d.box(name), d.kit.polys[name]
+            ox, oy = grid(x - box.left), grid(base - box.bottom)
+            d.place(name, ox, oy)
+            pad = (grid(ox + poly.center().x), oy + poly.top + 0.47)
+            d.rect(GATPOLY, min(ox + poly.left, pad[0] - 0.15), oy + poly.top - 0.01,
+                   max(ox + poly.right, pad[0] + 0.15), oy + poly.top + 0.69)
+            d.rect(CONT, pad[0] - 0.08, pad[1] - 0.08, pad[0] + 0.08, pad[1] + 0.08)
+            d.rect(METAL1, pad[0] - 0.13, pad[1] - 0.18, pad[0] + 0.13, pad[1] + 0.18)
+            d.pads[device[0]] = pad
             x += box.width() + 0.8
             top = max(top, base + box.height())
         if well:
@@ -461,8 +477,8 @@ def main():
 
     # rdac switches and trim logic to the right of the array
     rdac = [dev for dev in subckt("rdac") if dev[2].startswith("sg13")]
-    nmos = [kit.device(dev[2], dev[3]) for dev in rdac if dev[2] == "sg13_lv_nmos"]
-    pmos = [kit.device(dev[2], dev[3]) for dev in rdac if dev[2] == "sg13_lv_pmos"]
+    nmos = [dev for dev in rdac if dev[2] == "sg13_lv_nmos"]
+    pmos = [dev for dev in rdac if dev[2] == "sg13_lv_pmos"]
     y = device_rows(d, nmos, 104.0, 0.0, 70.0, well=False)
     device_rows(d, pmos, 104.0, y + 3.0, 70.0, well=True)
 
@@ -473,8 +489,8 @@ def main():
     # OTA and mirror devices
     others = [dev for name in ("ota", "mirror") for dev in subckt(name)
               if dev[0] not in MATCHED and dev[2] in ("sg13_lv_nmos", "sg13_lv_pmos")]
-    nmos = [kit.device(dev[2], dev[3]) for dev in others if dev[2] == "sg13_lv_nmos"]
-    pmos = [kit.device(dev[2], dev[3]) for dev in others if dev[2] == "sg13_lv_pmos"]
+    nmos = [dev for dev in others if dev[2] == "sg13_lv_nmos"]
+    pmos = [dev for dev in others if dev[2] == "sg13_lv_pmos"]
     y = device_rows(d, pmos, pair_width + 6.0, y + 6.0, 110.0, well=True)
     y = device_rows(d, nmos, pair_width + 6.0, y + 3.0, 110.0, well=False)
 
@@ -492,6 +508,14 @@ def main():
             else:
                 d.place(name, x - box.left, y - box.bottom)
                 x += box.width() + 2.0
+
+    # ports on gate pads and on a substrate tie
+    gates = {dev[1][1]: dev[0] for name in ("rdac", "mirror", "ota") for dev in reversed(subckt(name))
+             if dev[2].startswith("sg13")}
+    for net, device in (("RUN", "XMS1"), ("RUNB", "XGP1"), ("BG", "XGN2"),
+                        *((f"T{bit}", gates[f"T{bit}"]) for bit in range(7))):
+        d.port(net, METAL1, *d.pads[device], 0.26, 0.36)
+    d.port("VSS", METAL1, 104.5, 0.5, 0.6)
 
     d.write(OUT)
 
