@@ -29,6 +29,8 @@ VIA1     = (19, 0)
 METAL2   = (10, 0)
 VIA2     = (29, 0)
 METAL3   = (30, 0)
+VIA3     = (49, 0)
+METAL4   = (50, 0)
 NWELL    = (31, 0)
 PIN      = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
@@ -142,6 +144,11 @@ class Drawing:
         self.rect(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
         self.rect(METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
+    def via3(self, x, y):
+        self.rect(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect(METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.rect(METAL4, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
     def poly_contact(self, x0, x1, y0, y1, y=None):
         """Gate pad past the end of a finger, one contact on it, Metal1 over the contact."""
         x, y = (x0 + x1) / 2, (y0 + y1) / 2 if y is None else y
@@ -240,12 +247,40 @@ def resistor_array(d, x0, y0):
     rows = [(None, "m", [])] + rows + [(None, "m", [])]
 
     y = y0
+    drawn = []
     for _, s, chunk in rows:
         length = float(common[s][:-1])
         name = d.kit.cell("rppd", w="2u", l=common[s], b="0")
         slots = [None] + chunk + [None] * (SLOTS - len(chunk)) + [None]
-        resistor_row(d, name, slots, x0, y + 0.61, length)
+        heads = resistor_row(d, name, slots, x0, y + 0.61, length)
+        drawn.append((s if chunk else None, y + 0.61 - 0.28, y + 0.61 + length + 0.28, heads))
         y += length + 1.22 + 2.4
+
+    # Each string goes on from the end of one of its rows to the start of its next: out on
+    # Metal2, along a Metal4 lane right of the array, back on Metal3.
+    lane = x0 + (SLOTS + 2) * PITCH_R + 1.0
+    for s in "mabc":
+        own = [row for row in drawn if row[0] == s]
+        for (_, low, high, heads), (_, next_low, next_high, next_heads) in zip(own, own[1:]):
+            last = max(k for k, head in enumerate(heads) if head[0])
+            net = set(heads[last]) & set(next_heads[1])
+            if not net:
+                continue
+            net = net.pop()
+            start = (x0 + last * PITCH_R + 1.0, low if heads[last][0] == net else high)
+            end = (x0 + PITCH_R + 1.0, next_low if next_heads[1][0] == net else next_high)
+            d.via1(*start)
+            d.rect(METAL2, start[0], start[1] - 0.1, lane, start[1] + 0.1)
+            d.via2(lane, start[1])
+            d.via3(lane, start[1])
+            d.rect(METAL4, lane - 0.1, min(start[1], end[1]) - 0.1, lane + 0.1, max(start[1], end[1]) + 0.1)
+            d.via3(lane, end[1])
+            d.rect(METAL3, end[0], end[1] - 0.1, lane, end[1] + 0.1)
+            d.via2(*end)
+            d.via1(*end)
+            d.rect(METAL2, end[0] - 0.3, end[1] - 0.145, end[0] + 0.3, end[1] + 0.145)
+            d.rect(METAL3, lane - 0.145, start[1] - 0.3, lane + 0.145, start[1] + 0.3)
+            lane += 0.6
 
     # odd lengths and the rhigh units
     x = x0
@@ -260,7 +295,11 @@ def resistor_array(d, x0, y0):
 
 
 def resistor_row(d, name, slots, x0, y0, length):
-    """One row of units; neighbours that share a net are joined head to head on Metal1."""
+    """One row of units; neighbours that share a net are joined head to head on Metal1.
+
+    Returns the nets at the lower and upper head of every slot.
+    """
+    heads = []
     below = above = None
     for k, unit in enumerate(slots):
         x = x0 + k * PITCH_R
@@ -268,9 +307,10 @@ def resistor_row(d, name, slots, x0, y0, length):
             d.place(name, x, y0)
             d.rect(METAL1, x + 0.8, y0 - 0.43, x + 1.2, y0 + length + 0.43)
             below = above = None
+            heads.append((None, None))
             continue
         first, second = unit[1][:2]
-        flip = second in (below, above) and second != below or first == above
+        flip = first == above or second == below
         low, high = (second, first) if flip else (first, second)
         if flip:
             d.place(name, x + 2.0, y0 + length, 180)
@@ -281,6 +321,8 @@ def resistor_row(d, name, slots, x0, y0, length):
         if high == above:
             d.rect(METAL1, x - PITCH_R + 1.9, y0 + length + 0.13, x + 0.1, y0 + length + 0.43)
         below, above = low, high
+        heads.append((low, high))
+    return heads
 
 
 # -----------------------------------------------------------------------------
