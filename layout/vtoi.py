@@ -282,14 +282,28 @@ def resistor_array(d, x0, y0):
             d.rect(METAL3, lane - 0.145, start[1] - 0.3, lane + 0.145, start[1] + 0.3)
             lane += 0.6
 
-    # odd lengths and the rhigh units
+    # odd lengths and the rhigh units, series neighbours strapped as in the rows
     x = x0
     height = 0.0
+    base = y + 0.61
+    below = above = None
     for dev in spare + [dev for dev in subckt("rdac") if dev[2] == "rhigh"]:
         name = d.kit.device(dev[2], dev[3])
         box = d.box(name)
-        d.place(name, x - box.left, y - box.bottom)
-        x += box.width() + 0.8
+        width, length = float(dev[3]["w"][:-1]), float(dev[3]["l"][:-1])
+        first, second = dev[1][:2]
+        flip = first == above or second == below
+        low, high = (second, first) if flip else (first, second)
+        if flip:
+            d.place(name, x + width, base + length, 180)
+        else:
+            d.place(name, x, base)
+        if low == below:
+            d.rect(METAL1, x - 1.1, base - 0.41, x + 0.1, base - 0.15)
+        if high == above:
+            d.rect(METAL1, x - 1.1, base + length + 0.15, x + 0.1, base + length + 0.41)
+        below, above = low, high
+        x += width + 1.0
         height = max(height, box.height())
     return y + height
 
