@@ -36,7 +36,8 @@ PIN      = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 GRID     = 0.005
 
-PORTS = "VDD VSS VREF IA IB BG RUN RUNB PB PC T0 T1 T2 T3 T4 T5 T6".split()
+RAILS    = {"VSS": 182.0, "VDD": 184.0}
+
 
 
 def grid(value):
@@ -124,6 +125,7 @@ class Drawing:
         self.shapes = []
         self.labels = []
         self.pads = {}
+        self.rails = {}
 
     def place(self, name, x, y, rotation=0):
         self.placed.append((name, grid(x), grid(y), rotation))
@@ -148,6 +150,13 @@ class Drawing:
         self.rect(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.rect(METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
         self.rect(METAL4, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def supply(self, net, x, y):
+        """Metal3 from a via on Metal2 at (x, y) to the net's rail on Metal4."""
+        self.via2(x, y)
+        self.rect(METAL3, x, y - 0.15, RAILS[net], y + 0.15)
+        self.via3(RAILS[net], y)
+        self.rails.setdefault(net, []).append(y)
 
     def poly_contact(self, x0, x1, y0, y1, y=None):
         """Gate pad past the end of a finger, one contact on it, Metal1 over the contact."""
@@ -199,8 +208,10 @@ def device_rows(d, devices, x0, y0, width, well):
     rows.append(row)
 
     y = y0
+    taps = []
     for row in rows:
         d.tap("ntap1" if well else "ptap1", x0, y, width)
+        taps.append(y + 0.5)
         base = y + 1.6
         x, top = x0, base
         for device in row:
@@ -219,6 +230,12 @@ def device_rows(d, devices, x0, y0, width, well):
         if well:
             d.rect(NWELL, x0 - 0.5, y - 0.5, x0 + width + 0.5, top + 0.3)
         y = top + (3.0 if well else 1.5)
+
+    # tie strips joined at their left ends, then out to the supply rail
+    for level in taps:
+        d.via1(x0 + 0.4, level)
+    d.rect(METAL2, x0 + 0.3, taps[0] - 0.4, x0 + 0.5, taps[-1] + 0.4)
+    d.supply("VDD" if well else "VSS", x0 + 0.4, taps[0])
     return y
 
 
@@ -467,6 +484,7 @@ def mirror_array(d, x0, y0):
     d.port("IA", METAL3, right, outer["IA"][0], 0.4)
     d.port("IB", METAL3, right, outer["IB"][0], 0.4)
     d.port("VDD", METAL1, x0 + 1.0, tap1 + 0.5, 0.6)
+    d.supply("VDD", x0 + width - 1.17, tap2 + 0.5)
     return high + 15.5, width
 
 
@@ -572,6 +590,8 @@ def main():
                         *((f"T{bit}", gates[f"T{bit}"]) for bit in range(7))):
         d.port(net, METAL1, *d.pads[device], 0.26, 0.36)
     d.port("VSS", METAL1, 104.5, 0.5, 0.6)
+    for net, levels in d.rails.items():
+        d.rect(METAL4, RAILS[net] - 0.5, min(levels) - 0.5, RAILS[net] + 0.5, max(levels) + 0.5)
 
     d.write(OUT)
 
