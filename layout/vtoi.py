@@ -74,6 +74,7 @@ class Kit:
         self.cells = {}
         self.boxes = {}
         self.polys = {}
+        self.strips = {}
 
     def cell(self, kind, **params):
         key = (kind, tuple(sorted(params.items())))
@@ -97,6 +98,9 @@ class Kit:
             self.boxes[name] = self.layout.cell(index).bbox().to_dtype(0.001)
             poly = db.Region(self.layout.cell(index).begin_shapes_rec(self.layout.layer(*GATPOLY)))
             self.polys[name] = poly.bbox().to_dtype(0.001)
+            metal = sorted((shape.box.to_dtype(0.001) for shape in self.layout.cell(index)
+                            .shapes(self.layout.layer(*METAL1)).each()), key=lambda box: box.left)
+            self.strips[name] = metal
         return self.cells[key]
 
     def device(self, model, params):
@@ -213,7 +217,8 @@ def device_rows(d, devices, x0, y0, width, well):
         d.tap("ntap1" if well else "ptap1", x0, y, width)
         taps.append(y + 0.5)
         base = y + 1.6
-        x, top = x0, base
+        x, top = x0 + 1.0, base
+        last = None
         for device in row:
             name = d.kit.device(device[2], device[3])
             box, poly = d.box(name), d.kit.polys[name]
@@ -225,6 +230,37 @@ def device_rows(d, devices, x0, y0, width, well):
             d.rect(CONT, pad[0] - 0.08, pad[1] - 0.08, pad[0] + 0.08, pad[1] + 0.08)
             d.rect(METAL1, pad[0] - 0.13, pad[1] - 0.18, pad[0] + 0.13, pad[1] + 0.18)
             d.pads[device[0]] = pad
+
+            # fingers: alternate strips joined on Metal1 under the device and on Metal2 across it
+            if device[3]["ng"] != "1":
+                strips = [strip.moved(ox, oy) for strip in d.kit.strips[name]]
+                bottom = min(strip.bottom for strip in strips)
+                middle = grid((bottom + min(strip.top for strip in strips)) / 2)
+                for strip in strips[::2]:
+                    d.rect(METAL1, strip.left, bottom - 0.5, strip.right, bottom + 0.1)
+                d.rect(METAL1, strips[0].left, bottom - 0.5, strips[-1].right, bottom - 0.2)
+                for strip in strips[1::2]:
+                    d.via1(grid(strip.center().x), middle)
+                d.rect(METAL2, strips[1].center().x - 0.3, middle - 0.145,
+                       strips[-2 if len(strips) % 2 else -1].center().x + 0.3, middle + 0.145)
+
+            # neighbours in series or on one gate net joined on Metal1
+            drain, gate, source = device[1][:3]
+            left = right = None
+            if device[3]["ng"] == "1":
+                strips = [d.kit.strips[name][0].moved(ox, oy), d.kit.strips[name][-1].moved(ox, oy)]
+                left, right = (source, drain) if last and source == last[2] else (drain, source)
+                if last and last[2] == left and last[3]:
+                    other = last[3]
+                    low = max(other.bottom, strips[0].bottom)
+                    d.rect(METAL1, other.right - 0.05, low, strips[0].left + 0.05, low + 0.3)
+            if last and last[1] == gate:
+                level = max(last[0][1], pad[1])
+                d.rect(METAL1, last[0][0] - 0.13, level - 0.15, pad[0] + 0.13, level + 0.15)
+                for x_pad, y_pad in (last[0], pad):
+                    d.rect(METAL1, x_pad - 0.13, y_pad - 0.15, x_pad + 0.13, level + 0.15)
+            last = (pad, gate, right, strips[1] if right else None)
+
             x += box.width() + 0.8
             top = max(top, base + box.height())
         if well:
