@@ -211,6 +211,7 @@ def device_rows(d, devices, x0, y0, width, well):
         used += size
     rows.append(row)
 
+    rail = "VDD" if well else "VSS"
     y = y0
     taps = []
     for row in rows:
@@ -238,18 +239,23 @@ def device_rows(d, devices, x0, y0, width, well):
                 middle = grid((bottom + min(strip.top for strip in strips)) / 2)
                 for strip in strips[::2]:
                     d.rect(METAL1, strip.left, bottom - 0.5, strip.right, bottom + 0.1)
+                    if rail in device[1][::2]:
+                        d.rect(METAL1, strip.left, y + 0.9, strip.right, bottom - 0.4)
                 d.rect(METAL1, strips[0].left, bottom - 0.5, strips[-1].right, bottom - 0.2)
                 for strip in strips[1::2]:
                     d.via1(grid(strip.center().x), middle)
                 d.rect(METAL2, strips[1].center().x - 0.3, middle - 0.145,
                        strips[-2 if len(strips) % 2 else -1].center().x + 0.3, middle + 0.145)
 
-            # neighbours in series or on one gate net joined on Metal1
+            # neighbours in series or on one gate net joined on Metal1, rail strips to the tie
             drain, gate, source = device[1][:3]
             left = right = None
             if device[3]["ng"] == "1":
                 strips = [d.kit.strips[name][0].moved(ox, oy), d.kit.strips[name][-1].moved(ox, oy)]
                 left, right = (source, drain) if last and source == last[2] else (drain, source)
+                for net, strip in zip((left, right), strips):
+                    if net == rail:
+                        d.rect(METAL1, strip.left, y + 0.9, strip.right, strip.bottom + 0.1)
                 if last and last[2] == left and last[3]:
                     other = last[3]
                     low = max(other.bottom, strips[0].bottom)
@@ -271,7 +277,7 @@ def device_rows(d, devices, x0, y0, width, well):
     for level in taps:
         d.via1(x0 + 0.4, level)
     d.rect(METAL2, x0 + 0.3, taps[0] - 0.4, x0 + 0.5, taps[-1] + 0.4)
-    d.supply("VDD" if well else "VSS", x0 + 0.4, taps[0])
+    d.supply(rail, x0 + 0.4, taps[0])
     return y
 
 
