@@ -14,8 +14,8 @@ sys.path[:0] = [str(KLAYOUT), str(KLAYOUT / "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build/gds/vtoi.gds"
+ROOT     = Path(__file__).resolve().parent.parent
+OUT      = ROOT / "build/gds/vtoi.gds"
 
 # -----------------------------------------------------------------------------
 # Layers
@@ -37,7 +37,6 @@ PIN      = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 GRID     = 0.005
 
 RAILS    = {"VSS": 182.0, "VDD": 184.0}
-
 
 
 def grid(value):
@@ -401,7 +400,7 @@ def resistor_row(d, name, slots, x0, y0, length):
 # -----------------------------------------------------------------------------
 # Matched arrays
 # -----------------------------------------------------------------------------
-PITCH_M = 3.7
+PITCH_M  = 3.7
 MIRROR_HALF = ["1", "A", "B", "1", "A", "B", "1", "A", "B", "1", "A", "B", "1", "A"]
 
 def mirror_rows():
@@ -598,7 +597,7 @@ def main():
     y = device_rows(d, nmos, 104.0, 0.0, 70.0, well=False)
     device_rows(d, pmos, 104.0, y + 3.0, 70.0, well=True)
 
-    # mirror array, room for the gate filter to its right
+    # mirror array, the space right of it up to the rails kept for a gate filter
     y, width = mirror_array(d, 0.0, top + 6.0)
     input_y, pair_width = input_pair(d, 0.0, y + 6.0)
 
