@@ -97,8 +97,8 @@ class Kit:
             self.boxes[name] = self.layout.cell(index).bbox().to_dtype(0.001)
             poly = db.Region(self.layout.cell(index).begin_shapes_rec(self.layout.layer(*GATPOLY)))
             self.polys[name] = poly.bbox().to_dtype(0.001)
-            metal = sorted((shape.box.to_dtype(0.001) for shape in self.layout.cell(index)
-                            .shapes(self.layout.layer(*METAL1)).each()), key=lambda box: box.left)
+            strips = db.Region(self.layout.cell(index).shapes(self.layout.layer(*METAL1))).merged()
+            metal = sorted((polygon.bbox().to_dtype(0.001) for polygon in strips.each()), key=lambda box: box.left)
             self.strips[name] = metal
         return self.cells[key]
 
@@ -575,6 +575,10 @@ def input_pair(d, x0, y0):
     # gate buses joined at the sides
     for xs, net in ((x0 - 1.2, "P"), (right + 0.2, "M")):
         d.rect(METAL1, xs - 0.15, gates[net][0] - 0.15, xs + 0.15, gates[net][1] + 0.15)
+    for xs, net in ((right + 0.6, "P"), (right + 1.2, "M")):
+        d.rect(METAL2, xs - 0.1, drains[net][0] - 0.1, xs + 0.1, drains[net][1] + 0.1)
+        for level in drains[net]:
+            d.via2(xs, level)
     d.port("VREF", METAL1, x0 - 1.2, gates["P"][0], 0.3)
     return y0 + 33.0, width + 2.0
 
