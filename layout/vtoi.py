@@ -200,6 +200,8 @@ def device_rows(d, devices, x0, y0, width, well):
 
     Every gate gets a poly bar over its fingers with one contact, the pad kept in d.pads.
     """
+    # devices on one gate net side by side, left and right halves of a pair together
+    devices = sorted(devices, key=lambda device: re.sub(r"_(left|right)$", "", device[1][1]))
     rows, row, used = [], [], 0.0
     for device in devices:
         size = d.box(d.kit.device(device[2], device[3])).width() + 0.8
