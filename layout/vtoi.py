@@ -20,11 +20,9 @@ OUT      = ROOT / "build/gds/vtoi.gds"
 # -----------------------------------------------------------------------------
 # Layers
 # -----------------------------------------------------------------------------
-ACTIV    = (1, 0)
 GATPOLY  = (5, 0)
 CONT     = (6, 0)
 METAL1   = (8, 0)
-PSD      = (14, 0)
 VIA1     = (19, 0)
 METAL2   = (10, 0)
 VIA2     = (29, 0)
@@ -436,7 +434,7 @@ def mirror_array(d, x0, y0):
     high = tap2 + 3.7                   # upper cascode
     outer = {"PB": (y0 + 0.4, high + 15.0), "IA": (y0 + 1.2, high + 14.2), "IB": (y0 + 2.0, high + 13.4)}
     inner = {"x": (low + 13.5, tap2 - 0.9), "xa": (low + 14.2, tap2 - 0.2), "xb": (low + 15.0, tap2 + 1.4)}
-    for net, levels in list(outer.items()) + list(inner.items()):
+    for levels in list(outer.values()) + list(inner.values()):
         for level in levels:
             d.rect(METAL3, x0 - 5.0, level - 0.2, right + 4.0, level + 0.2)
 
@@ -453,7 +451,7 @@ def mirror_array(d, x0, y0):
         d.place(tie, x + 0.09, high + 11.0)
         d.rect(METAL1, x + 0.85, low + 0.5, x + 1.11, low + 2.05)
         d.rect(METAL1, x + 0.85, high + 9.95, x + 1.11, high + 11.5)
-        for unit, bottom, top in ((lower, low + 2.0, low + 12.0), (upper, high, high + 10.0)):
+        for bottom, top in ((low + 2.0, low + 12.0), (high, high + 10.0)):
             d.poly_contact(x + 0.34, x + 0.84, top + 0.18 if bottom < tap1 else bottom - 0.8,
                            top + 0.8 if bottom < tap1 else bottom - 0.18)
         if lower == "D":
@@ -480,8 +478,8 @@ def mirror_array(d, x0, y0):
             continue
 
         # main drains down and up to their cascodes, tapped onto the node buses
-        for unit, y, turn, end, level in ((lower, row1 + 0.5, low + 13.0, low + 11.5, inner[node[lower]][0]),
-                                          (upper, row2 + 9.5, high - 1.3, high + 0.5, inner[node[upper]][1])):
+        for y, turn, end, level in ((row1 + 0.5, low + 13.0, low + 11.5, inner[node[lower]][0]),
+                                    (row2 + 9.5, high - 1.3, high + 0.5, inner[node[upper]][1])):
             d.via1(x + 2.53, y)
             d.rect(METAL2, x + 2.43, min(y, turn) - 0.1, x + 2.63, max(y, turn) + 0.1)
             d.rect(METAL2, x + 0.93, turn - 0.1, x + 2.63, turn + 0.1)
@@ -490,7 +488,7 @@ def mirror_array(d, x0, y0):
             d.via2(x + 2.53, level)
 
         # cascode drains out to the drain buses
-        for unit, y, level in ((lower, low + 2.5, outer[drain[lower]][0]), (upper, high + 9.5, outer[drain[upper]][1])):
+        for y, level in ((low + 2.5, outer[drain[lower]][0]), (high + 9.5, outer[drain[upper]][1])):
             d.via1(x + 0.15, y)
             d.rect(METAL2, x + 0.05, min(y, level) - 0.1, x + 0.25, max(y, level) + 0.1)
             d.via2(x + 0.15, level)
@@ -506,14 +504,14 @@ def mirror_array(d, x0, y0):
     d.rect(NWELL, x0 - 0.5, tap1 - 0.5, right, tap2 + 1.5)
 
     # bus ends: each net joined from its lower level to its upper one
-    for offset, (net, levels) in enumerate(list(outer.items())):
+    for offset, levels in enumerate(outer.values()):
         xs = right + 1.0 + offset * 0.8
         d.rect(METAL2, xs - 0.1, levels[0] - 0.1, xs + 0.1, levels[1] + 0.1)
         for level in levels:
             d.via2(xs, level)
     xs = right + 1.0
     d.via1(xs, row1 + 11.0)
-    for offset, (net, levels) in enumerate(list(inner.items())):
+    for offset, levels in enumerate(inner.values()):
         xs = x0 - 1.0 - offset * 0.8
         d.rect(METAL2, xs - 0.1, levels[0] - 0.1, xs + 0.1, levels[1] + 0.1)
         for level in levels:
