@@ -29,6 +29,8 @@ VIA2     = (29, 0)
 METAL3   = (30, 0)
 VIA3     = (49, 0)
 METAL4   = (50, 0)
+VIA4     = (66, 0)
+METAL5   = (67, 0)
 NWELL    = (31, 0)
 PIN      = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
@@ -627,6 +629,13 @@ def main():
             else:
                 d.place(name, x - box.left, y - box.bottom)
                 x += box.width() + 2.0
+
+                # bottom plate out to the VSS rail on Metal5
+                middle = grid(y + box.height() / 2)
+                d.rect(METAL5, x - 2.0 - 0.1, middle - 1.0, RAILS["VSS"] + 0.5, middle + 1.0)
+                for offset in (-0.21, 0.21):
+                    d.rect(VIA4, RAILS["VSS"] - 0.095 + offset, middle - 0.095, RAILS["VSS"] + 0.095 + offset, middle + 0.095)
+                d.rails["VSS"].append(middle)
 
     # ports on gate pads and on a substrate tie
     gates = {dev[1][1]: dev[0] for name in ("rdac", "mirror", "ota") for dev in reversed(subckt(name))
