@@ -31,12 +31,14 @@ VIA3     = (49, 0)
 METAL4   = (50, 0)
 VIA4     = (66, 0)
 METAL5   = (67, 0)
+TOPVIA1  = (125, 0)
+TOPMETAL1 = (126, 0)
 NWELL    = (31, 0)
 PIN      = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 GRID     = 0.005
 
-RAILS    = {"VSS": 182.0, "VDD": 184.0}
+RAILS    = {"VSS": 192.0, "VDD": 194.0}
 
 
 def grid(value):
@@ -59,6 +61,18 @@ def subckt(name):
         params = dict(w.split("=") for w in line[1:] if "=" in w)
         devices.append((line[0], words[:-1], words[-1], params))
     return devices
+
+
+def core(name):
+    """Devices of one block named and wired as in vtoi: ports take the core's nets."""
+    text = (ROOT / "spice/vtoi.spice").read_text()
+    instance = re.search(rf"^(X\w+)\s+(.*)\s+{name}\s*$", text, re.M)
+    block = (ROOT / f"spice/{name}.spice").read_text()
+    ports = re.search(rf"^\.subckt {name} (.*)$", block, re.M).group(1).split()
+    nets = dict(zip(ports, instance.group(2).split()))
+    prefix = instance.group(1)
+    return [(f"{prefix}/{dev}", [nets.get(net, f"{prefix}/{net}") for net in pins], model, params)
+            for dev, pins, model, params in subckt(name)]
 
 
 # -----------------------------------------------------------------------------
@@ -129,6 +143,9 @@ class Drawing:
         self.labels = []
         self.pads = {}
         self.rails = {}
+        self.access = {}
+        self.drops = []
+        self.tracks = []
 
     def place(self, name, x, y, rotation=0):
         self.placed.append((name, grid(x), grid(y), rotation))
@@ -154,12 +171,96 @@ class Drawing:
         self.rect(METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
         self.rect(METAL4, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
+    def via4(self, x, y, flat=False):
+        """Via4 with pads long enough for the area rules, lying flat along a track if asked."""
+        dx, dy = (0.3, 0.145) if flat else (0.145, 0.3)
+        self.rect(VIA4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect(METAL4, x - dx, y - dy, x + dx, y + dy)
+        self.rect(METAL5, x - dx, y - dy, x + dx, y + dy)
+
     def supply(self, net, x, y):
-        """Metal3 from a via on Metal2 at (x, y) to the net's rail on Metal4."""
+        """Metal5 from a via stack on Metal2 at (x, y) to the net's rail on Metal4."""
         self.via2(x, y)
-        self.rect(METAL3, x, y - 0.15, RAILS[net], y + 0.15)
-        self.via3(RAILS[net], y)
+        self.via3(x, y)
+        self.rect(METAL3, x - 0.3, y - 0.145, x + 0.3, y + 0.145)
+        self.via4(x, y, True)
+        self.rect(METAL5, x, y - 0.15, RAILS[net], y + 0.15)
+        self.via4(RAILS[net], y, True)
         self.rails.setdefault(net, []).append(y)
+
+    def reach(self, net, x, y, layer, jog=0.0, far=False):
+        """A point where a net can be picked up, on Metal1, 2 or 3, its drop moved aside by jog on Metal2.
+
+        A far point drops on Metal5, so that it passes the Metal3 drops of the rows between.
+        """
+        self.access.setdefault(net, []).append((x, y, layer, jog, far))
+
+    def join(self, net, level, above=-1e9):
+        """Every pick-up point of a net above a height dropped onto one Metal4 track.
+
+        A drop that would pass another net's too closely is moved aside on Metal2.
+        """
+        xs = []
+        points = self.access.get(net, [])
+        self.access[net] = [point for point in points if point[1] < above]
+        for x, y, layer, jog, far in [point for point in points if point[1] >= above]:
+            metal = METAL5 if far else METAL3
+            if layer <= 2:
+                jog = next(jog + extra for extra in (0.0, 0.6, -0.6, 1.2, -1.2)
+                           if not self.blocked(x + jog + extra, *sorted((y, level)), net, metal))
+            if layer == 1:
+                self.via1(x, y)
+            if jog:
+                self.rect(METAL2, min(x, x + jog) - 0.145, y - 0.145, max(x, x + jog) + 0.145, y + 0.145)
+                x = grid(x + jog)
+            if layer <= 2:
+                self.via2(x, y)
+                self.rect(METAL2, x - 0.145, y - 0.3, x + 0.145, y + 0.3)
+            low, high = sorted((y, level))
+            if far:
+                self.via3(x, y)
+                self.rect(METAL3, x - 0.145, y - 0.3, x + 0.145, y + 0.3)
+                self.via4(x, y)
+            self.rect(metal, x - 0.14, low - 0.145, x + 0.14, max(high, low + 0.4) + 0.145)
+            self.drops.append((x, low, high, net, metal))
+            near = [x2 for x2 in xs if abs(x2 - x) < 0.5]
+            if near:
+                self.rect(metal, min(x, near[0]) - 0.14, level - 0.145, max(x, near[0]) + 0.14, level + 0.145)
+                continue
+            if far:
+                self.rect(VIA4, x - 0.095, level - 0.095, x + 0.095, level + 0.095)
+                self.rect(METAL5, x - 0.145, level - 0.145, x + 0.145, level + 0.145)
+            else:
+                self.via3(x, level)
+            xs.append(x)
+        right = max(max(xs), min(xs) + 0.6)
+        if net in RAILS:
+            right = RAILS[net] if net == "VSS" else RAILS["VSS"] - 1.5
+        self.rect(METAL4, min(xs) - 0.3, level - 0.15, right + 0.3, level + 0.15)
+        self.tracks.append((min(xs), right, level, net))
+        if net == "VDD":
+            self.via4(right, level, True)
+            self.rect(METAL5, right, level - 0.15, RAILS["VDD"], level + 0.15)
+            self.via4(RAILS["VDD"], level, True)
+        if net in RAILS:
+            self.rails[net].append(level)
+
+    def blocked(self, x, low, high, net, metal):
+        return any(net != other and metal == layer and abs(x - x2) < 0.5 and low < high2 + 0.5 and low2 < high + 0.5
+                   for x2, low2, high2, other, layer in self.drops)
+
+    def crossings(self):
+        """Drops or tracks of two nets that would touch."""
+        found = []
+        for k, (x, low, high, net, metal) in enumerate(self.drops):
+            for x2, low2, high2, net2, metal2 in self.drops[k + 1:]:
+                if net != net2 and metal == metal2 and abs(x - x2) < 0.49 and low < high2 + 0.5 and low2 < high + 0.5:
+                    found.append((net, net2, x, low))
+        for k, (left, right, level, net) in enumerate(self.tracks):
+            for left2, right2, level2, net2 in self.tracks[k + 1:]:
+                if net != net2 and abs(level - level2) < 0.51 and left < right2 + 0.6 and left2 < right + 0.6:
+                    found.append((net, net2, left, level))
+        return found
 
     def poly_contact(self, x0, x1, y0, y1, y=None):
         """Gate pad past the end of a finger, one contact on it, Metal1 over the contact."""
@@ -215,18 +316,20 @@ def device_rows(d, devices, x0, y0, width, well):
     rail = "VDD" if well else "VSS"
     y = y0
     taps = []
-    for row in rows:
+    for number, row in enumerate(rows):
         d.tap("ntap1" if well else "ptap1", x0, y, width)
         taps.append(y + 0.5)
         base = y + 1.6
-        x, top = x0 + 1.0, base
+        x, top = x0 + 1.4 + 0.7 * (number % 3) + (0.35 if well else 0.0), base
+        far = number < len(rows) - 1 if well else number > 0
         last = None
         for device in row:
             name = d.kit.device(device[2], device[3])
             box, poly = d.box(name), d.kit.polys[name]
             ox, oy = grid(x - box.left), grid(base - box.bottom)
             d.place(name, ox, oy)
-            pad = (grid(ox + poly.center().x), oy + poly.top + 0.47)
+            # one finger takes its gate pad in the middle, more fingers past the last one
+            pad = (grid(ox + (poly.center().x if device[3]["ng"] == "1" else poly.right + 0.3)), oy + poly.top + 0.47)
             d.rect(GATPOLY, min(ox + poly.left, pad[0] - 0.15), oy + poly.top - 0.01,
                    max(ox + poly.right, pad[0] + 0.15), oy + poly.top + 0.69)
             d.rect(CONT, pad[0] - 0.08, pad[1] - 0.08, pad[0] + 0.08, pad[1] + 0.08)
@@ -238,15 +341,19 @@ def device_rows(d, devices, x0, y0, width, well):
                 strips = [strip.moved(ox, oy) for strip in d.kit.strips[name]]
                 bottom = min(strip.bottom for strip in strips)
                 middle = grid((bottom + min(strip.top for strip in strips)) / 2)
+                even, odd = (device[1][0], device[1][2]) if device[1][0] == rail else (device[1][2], device[1][0])
                 for strip in strips[::2]:
                     d.rect(METAL1, strip.left, bottom - 0.5, strip.right, bottom + 0.1)
-                    if rail in device[1][::2]:
+                    if even == rail:
                         d.rect(METAL1, strip.left, y + 0.9, strip.right, bottom - 0.4)
                 d.rect(METAL1, strips[0].left, bottom - 0.5, strips[-1].right, bottom - 0.2)
                 for strip in strips[1::2]:
                     d.via1(grid(strip.center().x), middle)
-                d.rect(METAL2, strips[1].center().x - 0.3, middle - 0.145,
-                       strips[-2 if len(strips) % 2 else -1].center().x + 0.3, middle + 0.145)
+                bar = (strips[1].center().x - 0.3, strips[-2 if len(strips) % 2 else -1].center().x + 0.3)
+                d.rect(METAL2, bar[0], middle - 0.145, bar[1], middle + 0.145)
+                if even != rail:
+                    d.reach(even, grid(strips[0].center().x), bottom - 0.35, 1, -0.3, far)
+                d.reach(odd, grid(sum(bar) / 2), middle, 2, 0.0, far)
 
             # neighbours in series or on one gate net joined on Metal1, rail strips to the tie
             drain, gate, source = device[1][:3]
@@ -254,13 +361,17 @@ def device_rows(d, devices, x0, y0, width, well):
             if device[3]["ng"] == "1":
                 strips = [d.kit.strips[name][0].moved(ox, oy), d.kit.strips[name][-1].moved(ox, oy)]
                 left, right = (source, drain) if last and source == last[2] else (drain, source)
-                for net, strip in zip((left, right), strips):
+                for net, strip, jog in zip((left, right), strips, (-0.3, 0.3)):
                     if net == rail:
                         d.rect(METAL1, strip.left, y + 0.9, strip.right, strip.bottom + 0.1)
+                    else:
+                        d.reach(net, grid(strip.center().x), strip.top - 0.3, 1, jog, far)
                 if last and last[2] == left and last[3]:
                     other = last[3]
                     low = max(other.bottom, strips[0].bottom)
                     d.rect(METAL1, other.right - 0.05, low, strips[0].left + 0.05, low + 0.3)
+            if not last or last[1] != gate:
+                d.reach(gate, *pad, 1, 0.0, far)
             if last and last[1] == gate:
                 level = max(last[0][1], pad[1])
                 d.rect(METAL1, last[0][0] - 0.13, level - 0.15, pad[0] + 0.13, level + 0.15)
@@ -274,11 +385,12 @@ def device_rows(d, devices, x0, y0, width, well):
             d.rect(NWELL, x0 - 0.5, y - 0.5, x0 + width + 0.5, top + 0.3)
         y = top + (3.0 if well else 1.5)
 
-    # tie strips joined at their left ends, then out to the supply rail
+    # tie strips joined at their left ends, then out to the supply rail past the far rows
     for level in taps:
         d.via1(x0 + 0.4, level)
-    d.rect(METAL2, x0 + 0.3, taps[0] - 0.4, x0 + 0.5, taps[-1] + 0.4)
-    d.supply(rail, x0 + 0.4, taps[0])
+    end = taps[0] if well else y + 0.5
+    d.rect(METAL2, x0 + 0.3, taps[0] - 0.4, x0 + 0.5, max(end, taps[-1]) + 0.4)
+    d.supply(rail, x0 + 0.4, end)
     return y
 
 
@@ -436,9 +548,10 @@ def mirror_array(d, x0, y0):
     high = tap2 + 3.7                   # upper cascode
     outer = {"PB": (y0 + 0.4, high + 15.0), "IA": (y0 + 1.2, high + 14.2), "IB": (y0 + 2.0, high + 13.4)}
     inner = {"x": (low + 13.5, tap2 - 0.9), "xa": (low + 14.2, tap2 - 0.2), "xb": (low + 15.0, tap2 + 1.4)}
-    for levels in list(outer.values()) + list(inner.values()):
-        for level in levels:
-            d.rect(METAL3, x0 - 5.0, level - 0.2, right + 4.0, level + 0.2)
+    for left, buses in ((x0 - 0.5, outer), (x0 - 3.0, inner)):
+        for levels in buses.values():
+            for level in levels:
+                d.rect(METAL3, left, level - 0.2, right + 4.0, level + 0.2)
 
     for k in range(len(rows[0])):
         x = x0 + k * PITCH_M
@@ -528,6 +641,8 @@ def mirror_array(d, x0, y0):
     d.port("IB", METAL3, right, outer["IB"][0], 0.4)
     d.port("VDD", METAL1, x0 + 1.0, tap1 + 0.5, 0.6)
     d.supply("VDD", x0 + width - 1.17, tap2 + 0.5)
+    d.reach("PC", xs, high - 1.0, 1)
+    d.reach("PB", x0 + 0.6, outer["PB"][1], 3)
     return high + 15.5, width
 
 
@@ -543,12 +658,12 @@ def input_pair(d, x0, y0):
     row1, tap, row2 = y0 + 5.6, y0 + 16.6, y0 + 18.6
     gates = {"P": (y0 + 4.7, y0 + 29.5), "M": (y0 + 3.9, y0 + 30.3), "D": (y0 + 4.7, y0 + 29.5)}
     drains = {"P": (y0 + 0.4, y0 + 32.0), "M": (y0 + 1.2, y0 + 31.2)}
-    for net, left, end in (("P", x0 - 1.5, right - 0.6), ("M", x0 + 0.2, right + 0.5)):
+    for net, left, end in (("P", x0 - 1.5, right - 0.6), ("M", x0 + 0.2, right + 2.15)):
         for level in gates[net]:
             d.rect(METAL1, left, level - 0.15, end, level + 0.15)
-    for levels in drains.values():
-        for level in levels:
-            d.rect(METAL3, x0 - 1.5, level - 0.2, right + 1.5, level + 0.2)
+    for net, end in (("P", right + 0.8), ("M", right + 1.5)):
+        for level in drains[net]:
+            d.rect(METAL3, x0 + 3.0, level - 0.2, end, level + 0.2)
 
     for k in range(len(PAIR[0])):
         x = x0 + k * pitch
@@ -572,23 +687,47 @@ def input_pair(d, x0, y0):
             (d.via1 if unit_name == "D" else d.via2)(x + 2.53, level)
 
     d.tap("ntap1", x0, tap, width - 0.6)
+    d.rect(METAL1, x0 - 0.6, tap + 0.35, x0 + 0.3, tap + 0.65)
     d.rect(NWELL, x0 - 0.5, row1 - 0.6, right, row2 + 10.6)
 
     # gate buses joined at the sides
-    for xs, net in ((x0 - 1.2, "P"), (right + 0.2, "M")):
+    for xs, net in ((x0 - 1.2, "P"), (right + 2.0, "M")):
         d.rect(METAL1, xs - 0.15, gates[net][0] - 0.15, xs + 0.15, gates[net][1] + 0.15)
     for xs, net in ((right + 0.6, "P"), (right + 1.2, "M")):
         d.rect(METAL2, xs - 0.1, drains[net][0] - 0.1, xs + 0.1, drains[net][1] + 0.1)
         for level in drains[net]:
             d.via2(xs, level)
     d.port("VREF", METAL1, x0 - 1.2, gates["P"][0], 0.3)
+    d.reach("VR", right + 2.0, gates["M"][1], 1)
+    d.reach("XOTA/tail", x0 - 0.4, tap + 0.5, 1)
+    d.reach("XOTA/fold_left", right + 0.6, drains["P"][1], 3)
+    d.reach("XOTA/fold_right", right + 1.2, drains["M"][1], 3)
     return y0 + 33.0, width + 2.0
 
 
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
-MATCHED = {"XM1", "XM1A", "XM1B", "XM2", "XM2A", "XM2B", "XMINP", "XMINM"}
+MATCHED = {"XMIR/XM1", "XMIR/XM1A", "XMIR/XM1B", "XMIR/XM2", "XMIR/XM2A", "XMIR/XM2B", "XOTA/XMINP", "XOTA/XMINM"}
+
+# OTA and mirror nets on their own Metal4 track in the band between the PMOS and NMOS rows
+TRACKS = ["PB", "PC", "VR", "BGN", "RUN", "RUNB", "BG", "VDD", "XOTA/OUT", "XOTA/tail",
+          "XOTA/fold_left", "XOTA/fold_right", "XOTA/boost_left", "XOTA/boost_right", "XOTA/mirror",
+          "XOTA/top_left", "XOTA/top_right", "XOTA/bias_sink", "XMIR/ns1", "XMIR/ns2", "XMIR/STUP",
+          "XMIR/bgi", "XMIR/bgc"]
+TRACK_PITCH = 0.6
+
+
+def top_plate(d, x, y, box, net):
+    """TopMetal1 from a MIM top plate up to a Metal5 island, picked up on Metal3."""
+    cx, top = grid(x + (box.left + box.right) / 2), y + box.top
+    d.rect(TOPMETAL1, cx - 0.9, top - 1.0, cx + 0.9, top + 3.0)
+    d.rect(TOPVIA1, cx - 0.21, top + 1.8, cx + 0.21, top + 2.22)
+    d.rect(METAL5, cx - 0.6, top + 1.3, cx + 0.6, top + 2.7)
+    d.via4(cx, top + 2.0)
+    d.via3(cx, top + 2.0)
+    d.reach(net, cx, top + 2.0, 3)
+
 
 def main():
     kit = Kit()
@@ -597,7 +736,7 @@ def main():
     top = resistor_array(d, 0.0, 0.0)
 
     # rdac switches and trim logic to the right of the array
-    rdac = [dev for dev in subckt("rdac") if dev[2].startswith("sg13")]
+    rdac = [dev for dev in core("rdac") if dev[2].startswith("sg13")]
     nmos = [dev for dev in rdac if dev[2] == "sg13_lv_nmos"]
     pmos = [dev for dev in rdac if dev[2] == "sg13_lv_pmos"]
     y = device_rows(d, nmos, 104.0, 0.0, 70.0, well=False)
@@ -608,45 +747,63 @@ def main():
     input_y, pair_width = input_pair(d, 0.0, y + 6.0)
 
     # OTA and mirror devices
-    others = [dev for name in ("ota", "mirror") for dev in subckt(name)
+    others = [dev for name in ("ota", "mirror") for dev in core(name)
               if dev[0] not in MATCHED and dev[2] in ("sg13_lv_nmos", "sg13_lv_pmos")]
     nmos = [dev for dev in others if dev[2] == "sg13_lv_nmos"]
     pmos = [dev for dev in others if dev[2] == "sg13_lv_pmos"]
-    y = device_rows(d, pmos, pair_width + 6.0, y + 6.0, 110.0, well=True)
-    y = device_rows(d, nmos, pair_width + 6.0, y + 3.0, 110.0, well=False)
+    y = device_rows(d, pmos, pair_width + 6.0, y + 6.0, 140.0, well=True)
+    band = max(y, input_y)
+    y = device_rows(d, nmos, pair_width + 6.0, band + 2.0 + len(TRACKS) * TRACK_PITCH, 140.0, well=False)
 
-    # resistor and capacitors of the OTA and mirror
-    x = 0.0
-    y = max(y, input_y) + 6.0
-    for dev in [dev for name in ("ota", "mirror") for dev in subckt(name)]:
-        if dev[2] in ("rppd", "cap_cmim"):
-            name = kit.device(dev[2], dev[3])
-            box = d.box(name)
-            rotation = 90 if dev[2] == "rppd" else 0
-            if rotation:
-                d.place(name, x + box.top, y - box.left, rotation)
-                x += box.height() + 2.0
-            else:
-                d.place(name, x - box.left, y - box.bottom)
-                x += box.width() + 2.0
+    # bias resistor beside the mirror, capacitors beside the resistor array
+    cap_top = top - 4.0
+    for dev in [dev for name in ("ota", "mirror") for dev in core(name)]:
+        if dev[2] not in ("rppd", "cap_cmim"):
+            continue
+        name = kit.device(dev[2], dev[3])
+        box = d.box(name)
+        if dev[2] == "rppd":
+            ox, oy = grid(-8.0 - box.right), grid(top + 6.0 - box.bottom)
+            d.place(name, ox, oy)
+            middle = ox + float(dev[3]["w"][:-1]) / 2
+            d.reach(dev[1][0], middle, oy - 0.28, 1, -1.0)
+            d.reach(dev[1][1], middle, oy + box.top - 0.61 + 0.28, 1)
+            continue
+        ox, oy = grid(-12.0 - box.right), grid(cap_top - box.top)
+        d.place(name, ox, oy)
+        top_plate(d, ox, oy, box, dev[1][0])
+        cap_top = oy + box.bottom - 8.0
 
-                # bottom plate out to the VSS rail on Metal5
-                middle = grid(y + box.height() / 2)
-                d.rect(METAL5, x - 2.0 - 0.1, middle - 1.0, RAILS["VSS"] + 0.5, middle + 1.0)
-                for offset in (-0.21, 0.21):
-                    d.rect(VIA4, RAILS["VSS"] - 0.095 + offset, middle - 0.095, RAILS["VSS"] + 0.095 + offset, middle + 0.095)
-                d.rails["VSS"].append(middle)
+        # bottom plate out to the VSS rail on Metal5
+        middle = grid(oy + (box.top + box.bottom) / 2)
+        d.rect(METAL5, ox + box.right - 0.1, middle - 1.0, RAILS["VSS"] + 0.5, middle + 1.0)
+        for offset in (-0.21, 0.21):
+            d.rect(VIA4, RAILS["VSS"] - 0.095 + offset, middle - 0.095, RAILS["VSS"] + 0.095 + offset, middle + 0.095)
+        d.rails["VSS"].append(middle)
+
+    # OTA and mirror wiring
+    # Nets picked up mostly under the band take its lower tracks, so that drops from above and
+    # from below seldom pass each other.
+    def height(net):
+        points = [point[1] for point in d.access[net] if point[1] >= 100.0]
+        return sum(points) / len(points)
+
+    for k, net in enumerate(sorted(TRACKS, key=height)):
+        d.join(net, grid(band + 1.0 + k * TRACK_PITCH), 100.0)
 
     # ports on gate pads and on a substrate tie
-    gates = {dev[1][1]: dev[0] for name in ("rdac", "mirror", "ota") for dev in reversed(subckt(name))
+    gates = {dev[1][1]: dev[0] for name in ("rdac", "mirror", "ota") for dev in reversed(core(name))
              if dev[2].startswith("sg13")}
-    for net, device in (("RUN", "XMS1"), ("RUNB", "XGP1"), ("BG", "XGN2"),
+    for net, device in (("RUN", "XMIR/XMS1"), ("RUNB", "XMIR/XGP1"), ("BG", "XMIR/XGN2"),
                         *((f"T{bit}", gates[f"T{bit}"]) for bit in range(7))):
         d.port(net, METAL1, *d.pads[device], 0.26, 0.36)
     d.port("VSS", METAL1, 104.5, 0.5, 0.6)
     for net, levels in d.rails.items():
         d.rect(METAL4, RAILS[net] - 0.5, min(levels) - 0.5, RAILS[net] + 0.5, max(levels) + 0.5)
 
+    crossings = d.crossings()
+    for crossing in crossings:
+        print("crossing", *crossing)
     d.write(OUT)
 
 
