@@ -38,7 +38,7 @@ PIN      = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 GRID     = 0.005
 
-RAILS    = {"VSS": 192.0, "VDD": 194.0}
+RAILS    = {"VSS": 262.0, "VDD": 264.0}
 
 
 def grid(value):
@@ -145,6 +145,8 @@ class Drawing:
         self.rails = {}
         self.access = {}
         self.drops = []
+        self.metal2 = []
+        self.open = []
         self.tracks = []
 
     def place(self, name, x, y, rotation=0):
@@ -194,20 +196,27 @@ class Drawing:
         A far point drops on Metal5, so that it passes the Metal3 drops of the rows between.
         """
         self.access.setdefault(net, []).append((x, y, layer, jog, far))
+        if layer == 1:
+            self.metal2.append((x - 0.145, x + 0.145, y - 0.145, y + 0.145, net))
 
-    def join(self, net, level, above=-1e9):
+    def join(self, net, level, above=-1e9, below=1e9):
         """Every pick-up point of a net above a height dropped onto one Metal4 track.
 
         A drop that would pass another net's too closely is moved aside on Metal2.
         """
         xs = []
         points = self.access.get(net, [])
-        self.access[net] = [point for point in points if point[1] < above]
-        for x, y, layer, jog, far in [point for point in points if point[1] >= above]:
+        self.access[net] = [point for point in points if not above <= point[1] < below]
+        for x, y, layer, jog, far in [point for point in points if above <= point[1] < below]:
             metal = METAL5 if far else METAL3
             if layer <= 2:
-                jog = next(jog + extra for extra in (0.0, 0.6, -0.6, 1.2, -1.2)
-                           if not self.blocked(x + jog + extra, *sorted((y, level)), net, metal))
+                jog = next((jog + extra for extra in JOGS
+                            if not self.blocked(x + jog + extra, *sorted((y, level)), net, metal)
+                            and not self.crowded(x, x + jog + extra, y, net)), None)
+                if jog is None:
+                    self.open.append((net, x, y))
+                    continue
+                self.metal2.append((min(x - 0.145, x + jog - 0.3), max(x + 0.145, x + jog + 0.3), y - 0.145, y + 0.145, net))
             if layer == 1:
                 self.via1(x, y)
             if jog:
@@ -215,7 +224,7 @@ class Drawing:
                 x = grid(x + jog)
             if layer <= 2:
                 self.via2(x, y)
-                self.rect(METAL2, x - 0.145, y - 0.3, x + 0.145, y + 0.3)
+                self.rect(METAL2, x - 0.3, y - 0.145, x + 0.3, y + 0.145)
             low, high = sorted((y, level))
             if far:
                 self.via3(x, y)
@@ -233,6 +242,8 @@ class Drawing:
             else:
                 self.via3(x, level)
             xs.append(x)
+        if not xs:
+            return
         right = max(max(xs), min(xs) + 0.6)
         if net in RAILS:
             right = RAILS[net] if net == "VSS" else RAILS["VSS"] - 1.5
@@ -244,6 +255,13 @@ class Drawing:
             self.via4(RAILS["VDD"], level, True)
         if net in RAILS:
             self.rails[net].append(level)
+
+    def crowded(self, x0, x1, y, net):
+        """A Metal2 jog from x0 to x1 at y that would come near another net's Metal2."""
+        left, right = min(x0 - 0.145, x1 - 0.3), max(x0 + 0.145, x1 + 0.3)
+        return any(net != other and left < right2 + 0.21 and left2 < right + 0.21
+                   and y - 0.145 < top + 0.21 and bottom < y + 0.145 + 0.21
+                   for left2, right2, bottom, top, other in self.metal2)
 
     def blocked(self, x, low, high, net, metal):
         return any(net != other and metal == layer and abs(x - x2) < 0.5 and low < high2 + 0.5 and low2 < high + 0.5
@@ -296,7 +314,7 @@ class Drawing:
 # -----------------------------------------------------------------------------
 # Plain device rows
 # -----------------------------------------------------------------------------
-def device_rows(d, devices, x0, y0, width, well):
+def device_rows(d, devices, x0, y0, width, well, through=False, supply=None):
     """Devices in rows over tap strips: a P+ tie under NMOS, an N-well tie and one well under PMOS.
 
     Every gate gets a poly bar over its fingers with one contact, the pad kept in d.pads.
@@ -319,9 +337,9 @@ def device_rows(d, devices, x0, y0, width, well):
     for number, row in enumerate(rows):
         d.tap("ntap1" if well else "ptap1", x0, y, width)
         taps.append(y + 0.5)
-        base = y + 1.6
+        base = y + 1.9
         x, top = x0 + 1.4 + 0.7 * (number % 3) + (0.35 if well else 0.0), base
-        far = number < len(rows) - 1 if well else number > 0
+        far = through or (number < len(rows) - 1 if well else number > 0)
         last = None
         for device in row:
             name = d.kit.device(device[2], device[3])
@@ -351,6 +369,7 @@ def device_rows(d, devices, x0, y0, width, well):
                     d.via1(grid(strip.center().x), middle)
                 bar = (strips[1].center().x - 0.3, strips[-2 if len(strips) % 2 else -1].center().x + 0.3)
                 d.rect(METAL2, bar[0], middle - 0.145, bar[1], middle + 0.145)
+                d.metal2.append((bar[0], bar[1], middle - 0.145, middle + 0.145, odd))
                 if even != rail:
                     d.reach(even, grid(strips[0].center().x), bottom - 0.35, 1, -0.3, far)
                 d.reach(odd, grid(sum(bar) / 2), middle, 2, 0.0, far)
@@ -361,11 +380,18 @@ def device_rows(d, devices, x0, y0, width, well):
             if device[3]["ng"] == "1":
                 strips = [d.kit.strips[name][0].moved(ox, oy), d.kit.strips[name][-1].moved(ox, oy)]
                 left, right = (source, drain) if last and source == last[2] else (drain, source)
+                strapped = last and last[2] == left and last[3]
                 for net, strip, jog in zip((left, right), strips, (-0.3, 0.3)):
                     if net == rail:
                         d.rect(METAL1, strip.left, y + 0.9, strip.right, strip.bottom + 0.1)
-                    else:
+                    elif jog < 0 and strapped:
+                        continue
+                    elif jog < 0:
                         d.reach(net, grid(strip.center().x), strip.top - 0.3, 1, jog, far)
+                    else:
+                        # the right strip is picked up under the device, clear of the left one
+                        d.rect(METAL1, strip.left, strip.bottom - 0.5, strip.right, strip.bottom + 0.1)
+                        d.reach(net, grid(strip.center().x), strip.bottom - 0.35, 1, jog, far)
                 if last and last[2] == left and last[3]:
                     other = last[3]
                     low = max(other.bottom, strips[0].bottom)
@@ -388,8 +414,8 @@ def device_rows(d, devices, x0, y0, width, well):
     # tie strips joined at their left ends, then out to the supply rail past the far rows
     for level in taps:
         d.via1(x0 + 0.4, level)
-    end = taps[0] if well else y + 0.5
-    d.rect(METAL2, x0 + 0.3, taps[0] - 0.4, x0 + 0.5, max(end, taps[-1]) + 0.4)
+    end = {None: taps[0] if well else y + 0.5, "top": y + 0.5}.get(supply, supply)
+    d.rect(METAL2, x0 + 0.3, min(end, taps[0]) - 0.4, x0 + 0.5, max(end, taps[-1]) + 0.4)
     d.supply(rail, x0 + 0.4, end)
     return y
 
@@ -477,6 +503,7 @@ def resistor_array(d, x0, y0):
         below, above = low, high
         x += width + 1.0
         height = max(height, box.height())
+
     return y + height
 
 
@@ -687,7 +714,7 @@ def input_pair(d, x0, y0):
             (d.via1 if unit_name == "D" else d.via2)(x + 2.53, level)
 
     d.tap("ntap1", x0, tap, width - 0.6)
-    d.rect(METAL1, x0 - 0.6, tap + 0.35, x0 + 0.3, tap + 0.65)
+    d.rect(METAL1, x0 - 0.8, tap + 0.35, x0 + 0.3, tap + 0.65)
     d.rect(NWELL, x0 - 0.5, row1 - 0.6, right, row2 + 10.6)
 
     # gate buses joined at the sides
@@ -699,7 +726,7 @@ def input_pair(d, x0, y0):
             d.via2(xs, level)
     d.port("VREF", METAL1, x0 - 1.2, gates["P"][0], 0.3)
     d.reach("VR", right + 2.0, gates["M"][1], 1)
-    d.reach("XOTA/tail", x0 - 0.4, tap + 0.5, 1)
+    d.reach("XOTA/tail", x0 - 0.55, tap + 0.5, 1)
     d.reach("XOTA/fold_left", right + 0.6, drains["P"][1], 3)
     d.reach("XOTA/fold_right", right + 1.2, drains["M"][1], 3)
     return y0 + 33.0, width + 2.0
@@ -716,6 +743,11 @@ TRACKS = ["PB", "PC", "VR", "BGN", "RUN", "RUNB", "BG", "VDD", "XOTA/OUT", "XOTA
           "XOTA/top_left", "XOTA/top_right", "XOTA/bias_sink", "XMIR/ns1", "XMIR/ns2", "XMIR/STUP",
           "XMIR/bgi", "XMIR/bgc"]
 TRACK_PITCH = 0.6
+JOGS        = tuple(sign * 0.6 * step for step in range(30) for sign in (1, -1))[1:]
+RDAC_TRACKS = 120
+RDAC_BAND   = -3.0 - RDAC_TRACKS * TRACK_PITCH
+LEFT_VSS    = -56.0
+VR_LINK     = 258.0
 
 
 def top_plate(d, x, y, box, net):
@@ -739,8 +771,8 @@ def main():
     rdac = [dev for dev in core("rdac") if dev[2].startswith("sg13")]
     nmos = [dev for dev in rdac if dev[2] == "sg13_lv_nmos"]
     pmos = [dev for dev in rdac if dev[2] == "sg13_lv_pmos"]
-    y = device_rows(d, nmos, 104.0, 0.0, 70.0, well=False)
-    device_rows(d, pmos, 104.0, y + 3.0, 70.0, well=True)
+    y = device_rows(d, nmos, 104.0, 0.0, 150.0, well=False, supply=RDAC_BAND - 2.0)
+    device_rows(d, pmos, 104.0, y + 3.0, 150.0, well=True, through=True, supply="top")
 
     # mirror array, the space right of it up to the rails kept for a gate filter
     y, width = mirror_array(d, 0.0, top + 6.0)
@@ -757,6 +789,7 @@ def main():
 
     # bias resistor beside the mirror, capacitors beside the resistor array
     cap_top = top - 4.0
+    plates = []
     for dev in [dev for name in ("ota", "mirror") for dev in core(name)]:
         if dev[2] not in ("rppd", "cap_cmim"):
             continue
@@ -774,12 +807,12 @@ def main():
         top_plate(d, ox, oy, box, dev[1][0])
         cap_top = oy + box.bottom - 8.0
 
-        # bottom plate out to the VSS rail on Metal5
+        # bottom plate out to a VSS rail of its own on the left
         middle = grid(oy + (box.top + box.bottom) / 2)
-        d.rect(METAL5, ox + box.right - 0.1, middle - 1.0, RAILS["VSS"] + 0.5, middle + 1.0)
+        d.rect(METAL5, LEFT_VSS - 0.5, middle - 1.0, ox + box.left + 0.1, middle + 1.0)
         for offset in (-0.21, 0.21):
-            d.rect(VIA4, RAILS["VSS"] - 0.095 + offset, middle - 0.095, RAILS["VSS"] + 0.095 + offset, middle + 0.095)
-        d.rails["VSS"].append(middle)
+            d.rect(VIA4, LEFT_VSS - 0.095 + offset, middle - 0.095, LEFT_VSS + 0.095 + offset, middle + 0.095)
+        plates.append(middle)
 
     # OTA and mirror wiring
     # Nets picked up mostly under the band take its lower tracks, so that drops from above and
@@ -791,6 +824,32 @@ def main():
     for k, net in enumerate(sorted(TRACKS, key=height)):
         d.join(net, grid(band + 1.0 + k * TRACK_PITCH), 100.0)
 
+    # rdac wiring on tracks under the whole core
+    def depth(net):
+        points = [point[1] for point in d.access[net] if point[1] < 290.0]
+        return -sum(points) / len(points)
+
+    rdac = [net for net, points in d.access.items() if len([point for point in points if point[1] < 290.0]) > 1]
+    assert len(rdac) <= RDAC_TRACKS, len(rdac)
+    for k, net in enumerate(sorted(rdac, key=depth)):
+        d.join(net, grid(-3.0 - k * TRACK_PITCH), -100.0, 290.0)
+
+    # VR from the rdac tracks up to the OTA tracks on Metal3, right of the core
+    levels = [level for left, right, level, net in d.tracks if net == "VR"]
+    for left, right, level, net in [track for track in d.tracks if track[3] == "VR"]:
+        d.rect(METAL4, right, level - 0.15, VR_LINK + 0.3, level + 0.15)
+        d.via3(VR_LINK, level)
+    d.rect(METAL3, VR_LINK - 0.14, min(levels) - 0.145, VR_LINK + 0.14, max(levels) + 0.145)
+
+    # left VSS rail of the capacitors, tied to the main one under the core
+    link = RDAC_BAND - 4.0
+    d.rect(METAL4, LEFT_VSS - 0.5, link - 0.5, LEFT_VSS + 0.5, max(plates) + 1.0)
+    d.rect(METAL5, LEFT_VSS - 0.5, link - 0.5, RAILS["VSS"] + 0.5, link + 0.5)
+    for x in (LEFT_VSS, RAILS["VSS"]):
+        for offset in (-0.21, 0.21):
+            d.rect(VIA4, x - 0.095 + offset, link - 0.095, x + 0.095 + offset, link + 0.095)
+    d.rails["VSS"].append(link)
+
     # ports on gate pads and on a substrate tie
     gates = {dev[1][1]: dev[0] for name in ("rdac", "mirror", "ota") for dev in reversed(core(name))
              if dev[2].startswith("sg13")}
@@ -801,9 +860,10 @@ def main():
     for net, levels in d.rails.items():
         d.rect(METAL4, RAILS[net] - 0.5, min(levels) - 0.5, RAILS[net] + 0.5, max(levels) + 0.5)
 
-    crossings = d.crossings()
-    for crossing in crossings:
+    for crossing in d.crossings():
         print("crossing", *crossing)
+    for net, x, y in d.open:
+        print(f"no room for a drop of {net} at ({x:.2f}, {y:.2f})")
     d.write(OUT)
 
 
