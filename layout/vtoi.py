@@ -38,7 +38,7 @@ PIN      = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 GRID     = 0.005
 
-RAILS    = {"VSS": 262.0, "VDD": 264.0}
+RAILS    = {"VSS": 285.0, "VDD": 287.0}
 
 
 def grid(value):
@@ -209,6 +209,21 @@ class Drawing:
         self.access[net] = [point for point in points if not above <= point[1] < below]
         for x, y, layer, jog, far in [point for point in points if above <= point[1] < below]:
             metal = METAL5 if far else METAL3
+            if layer == 5:
+                # array pick-up: along its gap on Metal4 to the first free column right of the lanes
+                limit = ESCAPE[1] if y < ESCAPE[2] else ESCAPE[3]
+                column = next((c for c in (grid(ESCAPE[0] + 0.6 * k) for k in range(400))
+                               if c <= limit and not self.blocked(c, *sorted((y, level)), net, METAL5)), None)
+                if column is None:
+                    self.open.append((net, x, y))
+                    continue
+                self.via2(x, y)
+                self.rect(METAL3, x - 0.3, y - 0.145, x + 0.3, y + 0.145)
+                self.via3(x, y)
+                self.rect(METAL4, x - 0.145, y - 0.145, column + 0.145, y + 0.145)
+                self.rect(VIA4, column - 0.095, y - 0.095, column + 0.095, y + 0.095)
+                self.rect(METAL5, column - 0.145, y - 0.145, column + 0.145, y + 0.145)
+                x = column
             if layer <= 2:
                 jog = next((jog + extra for extra in JOGS
                             if not self.blocked(x + jog + extra, *sorted((y, level)), net, metal)
@@ -226,7 +241,7 @@ class Drawing:
                 self.via2(x, y)
                 self.rect(METAL2, x - 0.3, y - 0.145, x + 0.3, y + 0.145)
             low, high = sorted((y, level))
-            if far:
+            if far and layer != 5:
                 self.via3(x, y)
                 self.rect(METAL3, x - 0.145, y - 0.3, x + 0.145, y + 0.3)
                 self.via4(x, y)
@@ -314,7 +329,7 @@ class Drawing:
 # -----------------------------------------------------------------------------
 # Plain device rows
 # -----------------------------------------------------------------------------
-def device_rows(d, devices, x0, y0, width, well, through=False, supply=None):
+def device_rows(d, devices, x0, y0, width, well, through=False, supply=None, spine_right=False):
     """Devices in rows over tap strips: a P+ tie under NMOS, an N-well tie and one well under PMOS.
 
     Every gate gets a poly bar over its fingers with one contact, the pad kept in d.pads.
@@ -411,12 +426,17 @@ def device_rows(d, devices, x0, y0, width, well, through=False, supply=None):
             d.rect(NWELL, x0 - 0.5, y - 0.5, x0 + width + 0.5, top + 0.3)
         y = top + (3.0 if well else 1.5)
 
-    # tie strips joined at their left ends, then out to the supply rail past the far rows
+    # tie strips joined at one end, then out to the supply rail past the far rows
+    spine = x0 + width + 0.6 if spine_right else x0 + 0.4
     for level in taps:
-        d.via1(x0 + 0.4, level)
+        if spine_right:
+            d.rect(METAL1, x0 + width - 0.5, level - 0.3, spine + 0.3, level + 0.3)
+        d.via1(spine, level)
     end = {None: taps[0] if well else y + 0.5, "top": y + 0.5}.get(supply, supply)
-    d.rect(METAL2, x0 + 0.3, min(end, taps[0]) - 0.4, x0 + 0.5, max(end, taps[-1]) + 0.4)
-    d.supply(rail, x0 + 0.4, end)
+    low, high = min(end, taps[0]) - 0.4, max(end, taps[-1]) + 0.4
+    d.rect(METAL2, spine - 0.1, low, spine + 0.1, high)
+    d.metal2.append((spine - 0.145, spine + 0.145, low, high, rail))
+    d.supply(rail, spine, end)
     return y
 
 
@@ -425,6 +445,8 @@ def device_rows(d, devices, x0, y0, width, well, through=False, supply=None):
 # -----------------------------------------------------------------------------
 PITCH_R  = 3.0
 SLOTS    = 30
+ROW_GAP  = 4.4
+LEVELS   = 9
 
 def resistor_array(d, x0, y0):
     """Unit rows of the main string and the three copies, interleaved, with dummy units at both ends."""
@@ -452,11 +474,12 @@ def resistor_array(d, x0, y0):
         slots = [None] + chunk + [None] * (SLOTS - len(chunk)) + [None]
         heads = resistor_row(d, name, slots, x0, y + 0.61, length)
         drawn.append((s if chunk else None, y + 0.61 - 0.28, y + 0.61 + length + 0.28, heads))
-        y += length + 1.22 + 2.4
+        y += length + 1.22 + ROW_GAP
 
     # Each string goes on from the end of one of its rows to the start of its next: out on
-    # Metal2, along a Metal4 lane right of the array, back on Metal3.
+    # Metal2, along a Metal5 lane right of the array, back on Metal3.
     lane = x0 + (SLOTS + 2) * PITCH_R + 1.0
+    joined = set()
     for s in "mabc":
         own = [row for row in drawn if row[0] == s]
         for (_, low, high, heads), (_, next_low, next_high, next_heads) in zip(own, own[1:]):
@@ -465,13 +488,16 @@ def resistor_array(d, x0, y0):
             if not net:
                 continue
             net = net.pop()
+            joined.add(net)
             start = (x0 + last * PITCH_R + 1.0, low if heads[last][0] == net else high)
             end = (x0 + PITCH_R + 1.0, next_low if next_heads[1][0] == net else next_high)
             d.via1(*start)
             d.rect(METAL2, start[0], start[1] - 0.1, lane, start[1] + 0.1)
             d.via2(lane, start[1])
             d.via3(lane, start[1])
-            d.rect(METAL4, lane - 0.1, min(start[1], end[1]) - 0.1, lane + 0.1, max(start[1], end[1]) + 0.1)
+            d.via4(lane, start[1], True)
+            d.rect(METAL5, lane - 0.1, min(start[1], end[1]) - 0.1, lane + 0.1, max(start[1], end[1]) + 0.1)
+            d.via4(lane, end[1], True)
             d.via3(lane, end[1])
             d.rect(METAL3, end[0], end[1] - 0.1, lane, end[1] + 0.1)
             d.via2(*end)
@@ -485,6 +511,7 @@ def resistor_array(d, x0, y0):
     height = 0.0
     base = y + 0.61
     below = above = None
+    spare_heads = []
     for dev in spare + [dev for dev in subckt("rdac") if dev[2] == "rhigh"]:
         name = d.kit.device(dev[2], dev[3])
         box = d.box(name)
@@ -501,9 +528,44 @@ def resistor_array(d, x0, y0):
         if high == above:
             d.rect(METAL1, x - 1.1, base + length + 0.15, x + 0.1, base + length + 0.41)
         below, above = low, high
+        spare_heads.append((x + width / 2, base - 0.28, base + length + 0.28, low, high))
         x += width + 1.0
         height = max(height, box.height())
 
+    # Nodes that leave the array are picked up off one head of each strapped group, on a Metal2
+    # stub out to a level of its own in the gap beside the row: heads under the gap take the
+    # lower levels, heads over it the upper ones, so that two stubs never overlap.
+    groups = {}
+    rows = [[(x0 + k * PITCH_R + 1.0, low, high, *head) for k, head in enumerate(heads)]
+            for s, low, high, heads in drawn if s] + [spare_heads]
+    spare_top = max(head[2] for head in spare_heads)
+    for number, row in enumerate(rows):
+        for side in (0, 1):
+            previous = None
+            for x, low, high, *nets in row:
+                if nets[side] and nets[side] != previous:
+                    head = (low, high)[side]
+                    reach = ROW_GAP / 2 + 0.33
+                    gap = spare_top + reach if number == len(rows) - 1 and side else head + (reach if side else -reach)
+                    groups.setdefault(nets[side], []).append((x, head, side, round(gap, 1)))
+                previous = nets[side]
+    switched = {net for dev in subckt("rdac") if dev[2].startswith("sg13") for net in dev[1][::2]}
+    taken = {}
+    for net, points in groups.items():
+        if net in switched or (len(points) > 1 and not (net in joined and len(points) == 2)):
+            name = f"XDAC/{net}" if net not in ("VR", "VSS", "VDD") else net
+            for x, head, side, gap in points:
+                lower, upper = taken.setdefault(gap, [0, 0])
+                if lower + upper >= LEVELS:
+                    d.open.append((name, x, head))
+                    continue
+                half = 0.25 * (LEVELS - 1)
+                level = grid(gap + half - 0.5 * upper) if side == 0 else grid(gap - half + 0.5 * lower)
+                taken[gap][1 - side] += 1
+                d.via1(x, head)
+                d.rect(METAL2, x - 0.145, min(head, level), x + 0.145, max(head, level))
+                d.metal2.append((x - 0.145, x + 0.145, min(head, level), max(head, level), name))
+                d.reach(name, x, level, 5, 0.0, True)
     return y + height
 
 
@@ -747,7 +809,9 @@ JOGS        = tuple(sign * 0.6 * step for step in range(30) for sign in (1, -1))
 RDAC_TRACKS = 120
 RDAC_BAND   = -3.0 - RDAC_TRACKS * TRACK_PITCH
 LEFT_VSS    = -56.0
-VR_LINK     = 258.0
+VR_LINK     = 281.0
+RDAC_X      = 125.0
+ESCAPE      = (105.2, 124.0, 45.0, 270.0)  # first column, last under the rdac rows, their top, last
 
 
 def top_plate(d, x, y, box, net):
@@ -771,8 +835,8 @@ def main():
     rdac = [dev for dev in core("rdac") if dev[2].startswith("sg13")]
     nmos = [dev for dev in rdac if dev[2] == "sg13_lv_nmos"]
     pmos = [dev for dev in rdac if dev[2] == "sg13_lv_pmos"]
-    y = device_rows(d, nmos, 104.0, 0.0, 150.0, well=False, supply=RDAC_BAND - 2.0)
-    device_rows(d, pmos, 104.0, y + 3.0, 150.0, well=True, through=True, supply="top")
+    y = device_rows(d, nmos, RDAC_X, 0.0, 150.0, well=False, supply=RDAC_BAND - 2.0)
+    device_rows(d, pmos, RDAC_X, y + 3.0, 150.0, well=True, through=True, supply=RDAC_BAND - 3.0, spine_right=True)
 
     # mirror array, the space right of it up to the rails kept for a gate filter
     y, width = mirror_array(d, 0.0, top + 6.0)
@@ -856,7 +920,7 @@ def main():
     for net, device in (("RUN", "XMIR/XMS1"), ("RUNB", "XMIR/XGP1"), ("BG", "XMIR/XGN2"),
                         *((f"T{bit}", gates[f"T{bit}"]) for bit in range(7))):
         d.port(net, METAL1, *d.pads[device], 0.26, 0.36)
-    d.port("VSS", METAL1, 104.5, 0.5, 0.6)
+    d.port("VSS", METAL1, RDAC_X + 0.5, 0.5, 0.6)
     for net, levels in d.rails.items():
         d.rect(METAL4, RAILS[net] - 0.5, min(levels) - 0.5, RAILS[net] + 0.5, max(levels) + 0.5)
 
