@@ -38,7 +38,7 @@ PIN      = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 GRID     = 0.005
 
-RAILS    = {"VSS": 285.0, "VDD": 287.0}
+RAILS    = {"VSS": 310.0, "VDD": 312.0}
 
 
 def grid(value):
@@ -329,7 +329,7 @@ class Drawing:
 # -----------------------------------------------------------------------------
 # Plain device rows
 # -----------------------------------------------------------------------------
-def device_rows(d, devices, x0, y0, width, well, through=False, supply=None, spine_right=False):
+def device_rows(d, devices, x0, y0, width, well, through=False, supply=None, spine_right=False, gap=0.8):
     """Devices in rows over tap strips: a P+ tie under NMOS, an N-well tie and one well under PMOS.
 
     Every gate gets a poly bar over its fingers with one contact, the pad kept in d.pads.
@@ -338,7 +338,7 @@ def device_rows(d, devices, x0, y0, width, well, through=False, supply=None, spi
     devices = sorted(devices, key=lambda device: re.sub(r"_(left|right)$", "", device[1][1]))
     rows, row, used = [], [], 0.0
     for device in devices:
-        size = d.box(d.kit.device(device[2], device[3])).width() + 0.8
+        size = d.box(d.kit.device(device[2], device[3])).width() + gap
         if row and used + size > width:
             rows.append(row)
             row, used = [], 0.0
@@ -420,7 +420,7 @@ def device_rows(d, devices, x0, y0, width, well, through=False, supply=None, spi
                     d.rect(METAL1, x_pad - 0.13, y_pad - 0.15, x_pad + 0.13, level + 0.15)
             last = (pad, gate, right, strips[1] if right else None)
 
-            x += box.width() + 0.8
+            x += box.width() + gap
             top = max(top, base + box.height())
         if well:
             d.rect(NWELL, x0 - 0.5, y - 0.5, x0 + width + 0.5, top + 0.3)
@@ -445,8 +445,9 @@ def device_rows(d, devices, x0, y0, width, well, through=False, supply=None, spi
 # -----------------------------------------------------------------------------
 PITCH_R  = 3.0
 SLOTS    = 30
-ROW_GAP  = 4.4
-LEVELS   = 9
+ROW_GAP  = 5.4
+LEVELS   = 11
+SPARE_GAP = 4.0
 
 def resistor_array(d, x0, y0):
     """Unit rows of the main string and the three copies, interleaved, with dummy units at both ends."""
@@ -509,6 +510,7 @@ def resistor_array(d, x0, y0):
     # odd lengths and the rhigh units, series neighbours strapped as in the rows
     x = x0
     height = 0.0
+    y += SPARE_GAP
     base = y + 0.61
     below = above = None
     spare_heads = []
@@ -545,21 +547,23 @@ def resistor_array(d, x0, y0):
             for x, low, high, *nets in row:
                 if nets[side] and nets[side] != previous:
                     head = (low, high)[side]
-                    reach = ROW_GAP / 2 + 0.33
-                    gap = spare_top + reach if number == len(rows) - 1 and side else head + (reach if side else -reach)
-                    groups.setdefault(nets[side], []).append((x, head, side, round(gap, 1)))
+                    spare = number == len(rows) - 1
+                    reach = ROW_GAP / 2 + 0.33 + (SPARE_GAP / 2 if spare and not side else 0.0)
+                    gap = spare_top + reach if spare and side else head + (reach if side else -reach)
+                    room = LEVELS + (int(SPARE_GAP / 0.5) if spare and not side else 0)
+                    groups.setdefault(nets[side], []).append((x, head, side, round(gap, 1), room))
                 previous = nets[side]
     switched = {net for dev in subckt("rdac") if dev[2].startswith("sg13") for net in dev[1][::2]}
     taken = {}
     for net, points in groups.items():
         if net in switched or (len(points) > 1 and not (net in joined and len(points) == 2)):
             name = f"XDAC/{net}" if net not in ("VR", "VSS", "VDD") else net
-            for x, head, side, gap in points:
+            for x, head, side, gap, room in points:
                 lower, upper = taken.setdefault(gap, [0, 0])
-                if lower + upper >= LEVELS:
+                if lower + upper >= room:
                     d.open.append((name, x, head))
                     continue
-                half = 0.25 * (LEVELS - 1)
+                half = 0.25 * (room - 1)
                 level = grid(gap + half - 0.5 * upper) if side == 0 else grid(gap - half + 0.5 * lower)
                 taken[gap][1 - side] += 1
                 d.via1(x, head)
@@ -809,9 +813,9 @@ JOGS        = tuple(sign * 0.6 * step for step in range(30) for sign in (1, -1))
 RDAC_TRACKS = 120
 RDAC_BAND   = -3.0 - RDAC_TRACKS * TRACK_PITCH
 LEFT_VSS    = -56.0
-VR_LINK     = 281.0
-RDAC_X      = 125.0
-ESCAPE      = (105.2, 124.0, 45.0, 270.0)  # first column, last under the rdac rows, their top, last
+VR_LINK     = 306.0
+RDAC_X      = 150.0
+ESCAPE      = (105.2, 149.0, 45.0, 149.0)  # first column, last under the rdac rows, their top, last
 
 
 def top_plate(d, x, y, box, net):
@@ -835,8 +839,8 @@ def main():
     rdac = [dev for dev in core("rdac") if dev[2].startswith("sg13")]
     nmos = [dev for dev in rdac if dev[2] == "sg13_lv_nmos"]
     pmos = [dev for dev in rdac if dev[2] == "sg13_lv_pmos"]
-    y = device_rows(d, nmos, RDAC_X, 0.0, 150.0, well=False, supply=RDAC_BAND - 2.0)
-    device_rows(d, pmos, RDAC_X, y + 3.0, 150.0, well=True, through=True, supply=RDAC_BAND - 3.0, spine_right=True)
+    y = device_rows(d, nmos, RDAC_X, 0.0, 150.0, well=False, supply=RDAC_BAND - 2.0, gap=1.6)
+    device_rows(d, pmos, RDAC_X, y + 3.0, 150.0, well=True, through=True, supply=RDAC_BAND - 3.0, spine_right=True, gap=1.6)
 
     # mirror array, the space right of it up to the rails kept for a gate filter
     y, width = mirror_array(d, 0.0, top + 6.0)
