@@ -445,8 +445,8 @@ def device_rows(d, devices, x0, y0, width, well, through=False, supply=None, spi
 # -----------------------------------------------------------------------------
 PITCH_R  = 3.0
 SLOTS    = 30
-ROW_GAP  = 5.4
-LEVELS   = 11
+ROW_GAP  = 6.0
+LEVELS   = 12
 SPARE_GAP = 4.0
 
 def resistor_array(d, x0, y0):
@@ -840,7 +840,7 @@ def main():
     nmos = [dev for dev in rdac if dev[2] == "sg13_lv_nmos"]
     pmos = [dev for dev in rdac if dev[2] == "sg13_lv_pmos"]
     y = device_rows(d, nmos, RDAC_X, 0.0, 150.0, well=False, supply=RDAC_BAND - 2.0, gap=1.6)
-    device_rows(d, pmos, RDAC_X, y + 3.0, 150.0, well=True, through=True, supply=RDAC_BAND - 3.0, spine_right=True, gap=1.6)
+    device_rows(d, pmos, RDAC_X, RDAC_BAND - 12.0, 150.0, well=True, gap=1.6)
 
     # mirror array, the space right of it up to the rails kept for a gate filter
     y, width = mirror_array(d, 0.0, top + 6.0)
