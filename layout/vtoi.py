@@ -894,13 +894,13 @@ def main():
 
     # rdac wiring on tracks under the whole core
     def depth(net):
-        points = [point[1] for point in d.access[net] if point[1] < 290.0]
+        points = [point[1] for point in d.access[net] if point[1] < top]
         return -sum(points) / len(points)
 
-    rdac = [net for net, points in d.access.items() if len([point for point in points if point[1] < 290.0]) > 1]
+    rdac = [net for net, points in d.access.items() if len([point for point in points if point[1] < top]) > 1]
     assert len(rdac) <= RDAC_TRACKS, len(rdac)
     for k, net in enumerate(sorted(rdac, key=depth)):
-        d.join(net, grid(-3.0 - k * TRACK_PITCH), -100.0, 290.0)
+        d.join(net, grid(-3.0 - k * TRACK_PITCH), -100.0, top)
 
     # VR from the rdac tracks up to the OTA tracks on Metal3, right of the core
     levels = [level for left, right, level, net in d.tracks if net == "VR"]
