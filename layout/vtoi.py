@@ -815,6 +815,7 @@ RDAC_BAND   = -3.0 - RDAC_TRACKS * TRACK_PITCH
 LEFT_VSS    = -56.0
 VR_LINK     = 306.0
 RDAC_X      = 150.0
+MIRROR_GAP  = 10.0
 ESCAPE      = (105.2, 149.0, 45.0, 149.0)  # first column, last under the rdac rows, their top, last
 
 
@@ -843,7 +844,7 @@ def main():
     device_rows(d, pmos, RDAC_X, RDAC_BAND - 12.0, 150.0, well=True, gap=1.6)
 
     # mirror array, the space right of it up to the rails kept for a gate filter
-    y, width = mirror_array(d, 0.0, top + 6.0)
+    y, width = mirror_array(d, 0.0, top + MIRROR_GAP)
     input_y, pair_width = input_pair(d, 0.0, y + 6.0)
 
     # OTA and mirror devices
@@ -864,7 +865,7 @@ def main():
         name = kit.device(dev[2], dev[3])
         box = d.box(name)
         if dev[2] == "rppd":
-            ox, oy = grid(-8.0 - box.right), grid(top + 6.0 - box.bottom)
+            ox, oy = grid(-8.0 - box.right), grid(top + MIRROR_GAP - box.bottom)
             d.place(name, ox, oy)
             middle = ox + float(dev[3]["w"][:-1]) / 2
             d.reach(dev[1][0], middle, oy - 0.28, 1, -1.0)
@@ -894,13 +895,13 @@ def main():
 
     # rdac wiring on tracks under the whole core
     def depth(net):
-        points = [point[1] for point in d.access[net] if point[1] < top]
+        points = [point[1] for point in d.access[net] if point[1] < top + MIRROR_GAP]
         return -sum(points) / len(points)
 
-    rdac = [net for net, points in d.access.items() if len([point for point in points if point[1] < top]) > 1]
+    rdac = [net for net, points in d.access.items() if len([point for point in points if point[1] < top + MIRROR_GAP]) > 1]
     assert len(rdac) <= RDAC_TRACKS, len(rdac)
     for k, net in enumerate(sorted(rdac, key=depth)):
-        d.join(net, grid(-3.0 - k * TRACK_PITCH), -100.0, top)
+        d.join(net, grid(-3.0 - k * TRACK_PITCH), -100.0, top + MIRROR_GAP)
 
     # VR from the rdac tracks up to the OTA tracks on Metal3, right of the core
     levels = [level for left, right, level, net in d.tracks if net == "VR"]
