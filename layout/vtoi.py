@@ -665,6 +665,8 @@ def mirror_array(d, x0, y0):
         if lower == "D":
             d.rect(METAL1, x + 0.07, low + 0.5, x + 0.33, low + 2.05)
             d.rect(METAL1, x + 0.07, high + 9.95, x + 0.33, high + 11.5)
+            d.rect(METAL1, x + 0.07, low + 12.0, x + 1.11, low + 12.4)
+            d.rect(METAL1, x + 0.07, high - 0.4, x + 1.11, high)
 
         # main rows, gates joined in poly across the gap
         d.place(main, x, row1)
@@ -672,6 +674,9 @@ def mirror_array(d, x0, y0):
         d.rect(GATPOLY, x + 0.34, row1 + 10.0, x + 2.34, row2)
         for cx in (x + 0.72, x + 1.80):
             d.rect(CONT, cx, row1 + 10.92, cx + 0.16, row1 + 11.08)
+        if lower == "D":
+            d.rect(METAL1, x + 0.07, row1 + 10.85, x + 2.0, row1 + 11.15)
+            d.rect(METAL1, x + 0.07, row1 + 10.0, x + 0.23, row2)
 
         # sources to the main well ties
         for y, level in ((row1 + 0.5, tap1 + 0.5), (row2 + 9.5, tap2 + 0.5)):
@@ -701,10 +706,16 @@ def mirror_array(d, x0, y0):
             d.rect(METAL2, x + 0.05, min(y, level) - 0.1, x + 0.25, max(y, level) + 0.1)
             d.via2(x + 0.15, level)
 
-    # gate buses: PB along the middle of the main rows, PC over each cascode row
-    d.rect(METAL1, x0, row1 + 10.6, right + 1.3, row1 + 11.4)
-    d.rect(METAL1, x0, low + 12.35, right - 2.5, low + 12.65)
-    d.rect(METAL1, x0, high - 0.65, right - 2.5, high - 0.35)
+    # gate buses past the dummies: PB along the middle of the main rows, PC over each cascode row
+    first, last = x0 + PITCH_M, x0 + (len(rows[0]) - 2) * PITCH_M
+    d.rect(METAL1, first + 0.3, row1 + 10.6, last + 2.4, row1 + 11.4)
+    d.via1(last + 2.1, row1 + 11.0)
+    d.rect(METAL2, last + 2.1, row1 + 10.9, right + 1.0, row1 + 11.1)
+    for level in (low + 12.5, high - 0.5):
+        d.rect(METAL1, first + 0.3, level - 0.15, last + 0.9, level + 0.15)
+        d.via1(first + 0.45, level)
+        d.rect(METAL2, x0 - 4.0, level - 0.1, first + 0.45, level + 0.1)
+        d.via1(x0 - 4.0, level)
 
     # well ties in the main well, and their VDD strap
     d.tap("ntap1", x0, tap1, width - 2 * 0.5)
@@ -717,16 +728,12 @@ def mirror_array(d, x0, y0):
         d.rect(METAL2, xs - 0.1, levels[0] - 0.1, xs + 0.1, levels[1] + 0.1)
         for level in levels:
             d.via2(xs, level)
-    xs = right + 1.0
-    d.via1(xs, row1 + 11.0)
     for offset, levels in enumerate(inner.values()):
         xs = x0 - 1.0 - offset * 0.8
         d.rect(METAL2, xs - 0.1, levels[0] - 0.1, xs + 0.1, levels[1] + 0.1)
         for level in levels:
             d.via2(xs, level)
     xs = x0 - 4.0
-    d.rect(METAL1, xs - 0.15, low + 12.35, x0 + 0.2, low + 12.65)
-    d.rect(METAL1, xs - 0.15, high - 0.65, x0 + 0.2, high - 0.35)
     d.rect(METAL1, xs - 0.15, low + 12.35, xs + 0.15, high - 0.35)
     d.port("PC", METAL1, xs, (low + high) / 2, 0.3)
     d.port("PB", METAL3, right, outer["PB"][0], 0.4)
