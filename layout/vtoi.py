@@ -758,7 +758,7 @@ def input_pair(d, x0, y0):
     row1, tap, row2 = y0 + 5.6, y0 + 16.6, y0 + 18.6
     gates = {"P": (y0 + 4.7, y0 + 29.5), "M": (y0 + 3.9, y0 + 30.3), "D": (y0 + 4.7, y0 + 29.5)}
     drains = {"P": (y0 + 0.4, y0 + 32.0), "M": (y0 + 1.2, y0 + 31.2)}
-    for net, left, end in (("P", x0 - 1.5, right - 0.6), ("M", x0 + 0.2, right + 2.15)):
+    for net, left, end in (("P", x0 + pitch + 0.3, right - pitch - 0.6), ("M", x0 + 0.2, right + 2.15)):
         for level in gates[net]:
             d.rect(METAL1, left, level - 0.15, end, level + 0.15)
     for net, end in (("P", right + 0.8), ("M", right + 1.5)):
@@ -774,6 +774,9 @@ def input_pair(d, x0, y0):
                 d.poly_contact(x + 0.34, x + 2.34, gate - 0.3, row - 0.18, gate)
             else:
                 d.poly_contact(x + 0.34, x + 2.34, row + 10.18, gate + 0.3, gate)
+            if unit_name == "D":
+                d.rect(METAL1, x + 0.07, gate - 0.15, x + 1.47, gate + 0.15)
+                d.rect(METAL1, x + 0.07, min(gate, row + 5.0), x + 0.23, max(gate, row + 5.0))
 
             # sources to the tail tie, drains out to the drain buses
             source, end = (row + 9.5, row + 12.0) if side == 0 else (row + 0.5, row + 10.0)
@@ -797,6 +800,10 @@ def input_pair(d, x0, y0):
         d.rect(METAL2, xs - 0.1, drains[net][0] - 0.1, xs + 0.1, drains[net][1] + 0.1)
         for level in drains[net]:
             d.via2(xs, level)
+    for level in gates["P"]:
+        d.via1(x0 + pitch + 0.6, level)
+        d.rect(METAL2, x0 - 1.2, level - 0.1, x0 + pitch + 0.6, level + 0.1)
+        d.via1(x0 - 1.2, level)
     d.port("VREF", METAL1, x0 - 1.2, gates["P"][0], 0.3)
     d.reach("VR", right + 2.0, gates["M"][1], 1)
     d.reach("XOTA/tail", x0 - 0.55, tap + 0.5, 1)
