@@ -505,7 +505,7 @@ def resistor_array(d, x0, y0):
             d.via1(*end)
             d.rect(METAL2, end[0] - 0.3, end[1] - 0.145, end[0] + 0.3, end[1] + 0.145)
             d.rect(METAL3, lane - 0.145, start[1] - 0.3, lane + 0.145, start[1] + 0.3)
-            lane += 0.6
+            lane += 0.9
 
     # odd lengths and the rhigh units, series neighbours strapped as in the rows
     x = x0
@@ -830,7 +830,7 @@ LEFT_VSS    = -56.0
 VR_LINK     = 306.0
 RDAC_X      = 150.0
 MIRROR_GAP  = 10.0
-ESCAPE      = (105.2, 149.0, 45.0, 149.0)  # first column, last under the rdac rows, their top, last
+ESCAPE      = (108.2, 149.0, 45.0, 149.0)  # first column, last under the rdac rows, their top, last
 
 
 def top_plate(d, x, y, box, net):
