@@ -943,11 +943,13 @@ def main():
     for net, levels in d.rails.items():
         d.rect(METAL4, RAILS[net] - 0.5, min(levels) - 0.5, RAILS[net] + 0.5, max(levels) + 0.5)
 
-    for crossing in d.crossings():
-        print("crossing", *crossing)
-    for net, x, y in d.open:
-        print(f"no room for a drop of {net} at ({x:.2f}, {y:.2f})")
     d.write(OUT)
+
+    # An unplaced drop or two nets' drops too close leave the layout unmatched: fail on them.
+    problems = [f"no room for a drop of {net} at ({x:.2f}, {y:.2f})" for net, x, y in d.open]
+    problems += [f"drops of {net} and {other} too close at ({x:.2f}, {y:.2f})" for net, other, x, y in d.crossings()]
+    if problems:
+        raise SystemExit("\n".join(problems))
 
 
 if __name__ == "__main__":
