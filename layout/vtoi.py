@@ -9,36 +9,36 @@ from pathlib import Path
 
 import gdstk
 
-KLAYOUT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+KLAYOUT     = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KLAYOUT), str(KLAYOUT / "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-ROOT     = Path(__file__).resolve().parent.parent
-OUT      = ROOT / "build/gds/vtoi.gds"
+ROOT        = Path(__file__).resolve().parent.parent
+OUT         = ROOT / "build/gds/vtoi.gds"
 
 # -----------------------------------------------------------------------------
 # Layers
 # -----------------------------------------------------------------------------
-GATPOLY  = (5, 0)
-CONT     = (6, 0)
-METAL1   = (8, 0)
-VIA1     = (19, 0)
-METAL2   = (10, 0)
-VIA2     = (29, 0)
-METAL3   = (30, 0)
-VIA3     = (49, 0)
-METAL4   = (50, 0)
-VIA4     = (66, 0)
-METAL5   = (67, 0)
-TOPVIA1  = (125, 0)
-TOPMETAL1 = (126, 0)
-NWELL    = (31, 0)
-PIN      = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+GATPOLY     = (5, 0)
+CONT        = (6, 0)
+METAL1      = (8, 0)
+VIA1        = (19, 0)
+METAL2      = (10, 0)
+VIA2        = (29, 0)
+METAL3      = (30, 0)
+VIA3        = (49, 0)
+METAL4      = (50, 0)
+VIA4        = (66, 0)
+METAL5      = (67, 0)
+TOPVIA1     = (125, 0)
+TOPMETAL1   = (126, 0)
+NWELL       = (31, 0)
+PIN         = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
-GRID     = 0.005
+GRID        = 0.005
 
-RAILS    = {"VSS": 310.0, "VDD": 312.0}
+RAILS       = {"VSS": 310.0, "VDD": 312.0}
 
 
 def grid(value):
@@ -191,7 +191,8 @@ class Drawing:
         self.rails.setdefault(net, []).append(y)
 
     def reach(self, net, x, y, layer, jog=0.0, far=False):
-        """A point where a net can be picked up, on Metal1, 2 or 3, its drop moved aside by jog on Metal2.
+        """A point where a net can be picked up: on Metal1, 2 or 3 (layer 1 to 3), or an array
+        pick-up that is taken aside on Metal4 (layer 5). Jog moves the drop aside on Metal2.
 
         A far point drops on Metal5, so that it passes the Metal3 drops of the rows between.
         """
@@ -304,9 +305,7 @@ class Drawing:
 
     def tap(self, kind, x, y, length):
         """Horizontal tap strip, 1 um wide (NBL.a for the N-well tie)."""
-        name = self.kit.cell(kind, w=f"{length:.2f}u", l="1u")
-        self.place(name, x, y)
-        return name
+        self.place(self.kit.cell(kind, w=f"{length:.2f}u", l="1u"), x, y)
 
     def port(self, net, layer, x, y, size=0.6, height=None):
         height = height or size
@@ -443,11 +442,11 @@ def device_rows(d, devices, x0, y0, width, well, through=False, supply=None, spi
 # -----------------------------------------------------------------------------
 # Resistor array
 # -----------------------------------------------------------------------------
-PITCH_R  = 3.0
-SLOTS    = 30
-ROW_GAP  = 6.0
-LEVELS   = 12
-SPARE_GAP = 4.0
+PITCH_R     = 3.0
+SLOTS       = 30
+ROW_GAP     = 6.0
+LEVELS      = 12
+SPARE_GAP   = 4.0
 
 def resistor_array(d, x0, y0):
     """Unit rows of the main string and the three copies, interleaved, with dummy units at both ends."""
@@ -607,7 +606,7 @@ def resistor_row(d, name, slots, x0, y0, length):
 # -----------------------------------------------------------------------------
 # Matched arrays
 # -----------------------------------------------------------------------------
-PITCH_M  = 3.7
+PITCH_M     = 3.7
 MIRROR_HALF = ["1", "A", "B", "1", "A", "B", "1", "A", "B", "1", "A", "B", "1", "A"]
 
 def mirror_rows():
@@ -746,8 +745,8 @@ def mirror_array(d, x0, y0):
     return high + 15.5, width
 
 
-PAIR = [["D", "P", "M", "M", "P", "P", "M", "M", "P", "D"],
-        ["D", "M", "P", "P", "M", "M", "P", "P", "M", "D"]]
+PAIR        = [["D", "P", "M", "M", "P", "P", "M", "M", "P", "D"],
+               ["D", "M", "P", "P", "M", "M", "P", "P", "M", "D"]]
 
 def input_pair(d, x0, y0):
     """OTA input pair in common centroid around a shared tie of the tail well."""
@@ -815,13 +814,13 @@ def input_pair(d, x0, y0):
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
-MATCHED = {"XMIR/XM1", "XMIR/XM1A", "XMIR/XM1B", "XMIR/XM2", "XMIR/XM2A", "XMIR/XM2B", "XOTA/XMINP", "XOTA/XMINM"}
+MATCHED     = {"XMIR/XM1", "XMIR/XM1A", "XMIR/XM1B", "XMIR/XM2", "XMIR/XM2A", "XMIR/XM2B", "XOTA/XMINP", "XOTA/XMINM"}
 
 # OTA and mirror nets on their own Metal4 track in the band between the PMOS and NMOS rows
-TRACKS = ["PB", "PC", "VR", "BGN", "RUN", "RUNB", "BG", "VDD", "XOTA/OUT", "XOTA/tail",
-          "XOTA/fold_left", "XOTA/fold_right", "XOTA/boost_left", "XOTA/boost_right", "XOTA/mirror",
-          "XOTA/top_left", "XOTA/top_right", "XOTA/bias_sink", "XMIR/ns1", "XMIR/ns2", "XMIR/STUP",
-          "XMIR/bgi", "XMIR/bgc"]
+TRACKS      = ["PB", "PC", "VR", "BGN", "RUN", "RUNB", "BG", "VDD", "XOTA/OUT", "XOTA/tail",
+               "XOTA/fold_left", "XOTA/fold_right", "XOTA/boost_left", "XOTA/boost_right", "XOTA/mirror",
+               "XOTA/top_left", "XOTA/top_right", "XOTA/bias_sink", "XMIR/ns1", "XMIR/ns2", "XMIR/STUP",
+               "XMIR/bgi", "XMIR/bgc"]
 TRACK_PITCH = 0.6
 JOGS        = tuple(sign * 0.6 * step for step in range(30) for sign in (1, -1))[1:]
 RDAC_TRACKS = 120
@@ -850,7 +849,7 @@ def main():
 
     top = resistor_array(d, 0.0, 0.0)
 
-    # rdac switches and trim logic to the right of the array
+    # rdac switches and trim logic right of the array, their PMOS row under the tracks
     rdac = [dev for dev in core("rdac") if dev[2].startswith("sg13")]
     nmos = [dev for dev in rdac if dev[2] == "sg13_lv_nmos"]
     pmos = [dev for dev in rdac if dev[2] == "sg13_lv_pmos"]
