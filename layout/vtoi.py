@@ -145,9 +145,9 @@ class Drawing:
         self.rails = {}
         self.access = {}
         self.drops = []
-        self.metal2 = []
-        self.open = []
         self.tracks = []
+        self.columns = 0
+        self.channel = None
 
     def place(self, name, x, y, rotation=0):
         self.placed.append((name, grid(x), grid(y), rotation))
@@ -196,28 +196,19 @@ class Drawing:
 
         A far point drops on Metal5, so that it passes the Metal3 drops of the rows between.
         """
-        self.access.setdefault(net, []).append((x, y, layer, jog, far))
-        if layer == 1:
-            self.metal2.append((x - 0.145, x + 0.145, y - 0.145, y + 0.145, net))
+        self.access.setdefault((self.channel, net), []).append((x, y, layer, jog, far))
 
-    def join(self, net, level, above=-1e9, below=1e9):
-        """Every pick-up point of a net above a height dropped onto one Metal4 track.
+    def join(self, channel, net, level):
+        """Every pick-up point of a net in one channel dropped onto its Metal4 track.
 
-        A drop that would pass another net's too closely is moved aside on Metal2.
+        An array pick-up goes aside on Metal4 to a column of its own right of the lanes.
         """
         xs = []
-        points = self.access.get(net, [])
-        self.access[net] = [point for point in points if not above <= point[1] < below]
-        for x, y, layer, jog, far in [point for point in points if above <= point[1] < below]:
+        for x, y, layer, jog, far in self.access.pop((channel, net), []):
             metal = METAL5 if far else METAL3
             if layer == 5:
-                # array pick-up: along its gap on Metal4 to the first free column right of the lanes
-                limit = ESCAPE[1] if y < ESCAPE[2] else ESCAPE[3]
-                column = next((c for c in (grid(ESCAPE[0] + 0.6 * k) for k in range(400))
-                               if c <= limit and not self.blocked(c, *sorted((y, level)), net, METAL5)), None)
-                if column is None:
-                    self.open.append((net, x, y))
-                    continue
+                column = grid(COLUMNS + 0.6 * self.columns)
+                self.columns += 1
                 self.via2(x, y)
                 self.rect(METAL3, x - 0.3, y - 0.145, x + 0.3, y + 0.145)
                 self.via3(x, y)
@@ -225,14 +216,6 @@ class Drawing:
                 self.rect(VIA4, column - 0.095, y - 0.095, column + 0.095, y + 0.095)
                 self.rect(METAL5, column - 0.145, y - 0.145, column + 0.145, y + 0.145)
                 x = column
-            if layer <= 2:
-                jog = next((jog + extra for extra in JOGS
-                            if not self.blocked(x + jog + extra, *sorted((y, level)), net, metal)
-                            and not self.crowded(x, x + jog + extra, y, net)), None)
-                if jog is None:
-                    self.open.append((net, x, y))
-                    continue
-                self.metal2.append((min(x - 0.145, x + jog - 0.3), max(x + 0.145, x + jog + 0.3), y - 0.145, y + 0.145, net))
             if layer == 1:
                 self.via1(x, y)
             if jog:
@@ -248,7 +231,7 @@ class Drawing:
                 self.via4(x, y)
             self.rect(metal, x - 0.14, low - 0.145, x + 0.14, max(high, low + 0.4) + 0.145)
             self.drops.append((x, low, high, net, metal))
-            near = [x2 for x2 in xs if abs(x2 - x) < 0.5]
+            near = [x2 for x2, metal2 in xs if abs(x2 - x) < 0.5 and metal2 == metal]
             if near:
                 self.rect(metal, min(x, near[0]) - 0.14, level - 0.145, max(x, near[0]) + 0.14, level + 0.145)
                 continue
@@ -257,7 +240,8 @@ class Drawing:
                 self.rect(METAL5, x - 0.145, level - 0.145, x + 0.145, level + 0.145)
             else:
                 self.via3(x, level)
-            xs.append(x)
+            xs.append((x, metal))
+        xs = [x for x, metal in xs]
         if not xs:
             return
         right = max(max(xs), min(xs) + 0.6)
@@ -271,17 +255,6 @@ class Drawing:
             self.via4(RAILS["VDD"], level, True)
         if net in RAILS:
             self.rails[net].append(level)
-
-    def crowded(self, x0, x1, y, net):
-        """A Metal2 jog from x0 to x1 at y that would come near another net's Metal2."""
-        left, right = min(x0 - 0.145, x1 - 0.3), max(x0 + 0.145, x1 + 0.3)
-        return any(net != other and left < right2 + 0.21 and left2 < right + 0.21
-                   and y - 0.145 < top + 0.21 and bottom < y + 0.145 + 0.21
-                   for left2, right2, bottom, top, other in self.metal2)
-
-    def blocked(self, x, low, high, net, metal):
-        return any(net != other and metal == layer and abs(x - x2) < 0.5 and low < high2 + 0.5 and low2 < high + 0.5
-                   for x2, low2, high2, other, layer in self.drops)
 
     def crossings(self):
         """Drops or tracks of two nets that would touch."""
@@ -328,32 +301,26 @@ class Drawing:
 # -----------------------------------------------------------------------------
 # Plain device rows
 # -----------------------------------------------------------------------------
-def device_rows(d, devices, x0, y0, width, well, through=False, supply=None, spine_right=False, gap=0.8):
-    """Devices in rows over tap strips: a P+ tie under NMOS, an N-well tie and one well under PMOS.
+def device_row(d, devices, x0, y0, well, far, supply=None, gap=0.8, first=()):
+    """One row of devices over a tap strip: a P+ tie under NMOS, an N-well tie and one well under PMOS.
 
-    Every gate gets a poly bar over its fingers with one contact, the pad kept in d.pads.
+    Every gate gets a poly bar over its fingers with one contact, the pad kept in d.pads. A row
+    under its channel drops on Metal5 (far), a row over it on Metal3, and every drop keeps the
+    column of its terminal, so drops of one row never meet and the two rows never share a layer.
     """
     # devices on one gate net side by side, left and right halves of a pair together
-    devices = sorted(devices, key=lambda device: re.sub(r"_(left|right)$", "", device[1][1]))
-    rows, row, used = [], [], 0.0
-    for device in devices:
-        size = d.box(d.kit.device(device[2], device[3])).width() + gap
-        if row and used + size > width:
-            rows.append(row)
-            row, used = [], 0.0
-        row.append(device)
-        used += size
-    rows.append(row)
+    devices = sorted(devices, key=lambda device: (device[0] not in first, re.sub(r"_(left|right)$", "", device[1][1])))
+    rows = [devices]
+    width = sum(d.box(d.kit.device(device[2], device[3])).width() + gap for device in devices)
 
     rail = "VDD" if well else "VSS"
     y = y0
     taps = []
     for number, row in enumerate(rows):
-        d.tap("ntap1" if well else "ptap1", x0, y, width)
+        d.tap("ntap1" if well else "ptap1", x0, y, width + 3.0)
         taps.append(y + 0.5)
         base = y + 1.9
         x, top = x0 + 1.4 + 0.7 * (number % 3) + (0.35 if well else 0.0), base
-        far = through or (number < len(rows) - 1 if well else number > 0)
         last = None
         for device in row:
             name = d.kit.device(device[2], device[3])
@@ -383,7 +350,6 @@ def device_rows(d, devices, x0, y0, width, well, through=False, supply=None, spi
                     d.via1(grid(strip.center().x), middle)
                 bar = (strips[1].center().x - 0.3, strips[-2 if len(strips) % 2 else -1].center().x + 0.3)
                 d.rect(METAL2, bar[0], middle - 0.145, bar[1], middle + 0.145)
-                d.metal2.append((bar[0], bar[1], middle - 0.145, middle + 0.145, odd))
                 if even != rail:
                     d.reach(even, grid(strips[0].center().x), bottom - 0.35, 1, -0.3, far)
                 d.reach(odd, grid(sum(bar) / 2), middle, 2, 0.0, far)
@@ -422,19 +388,16 @@ def device_rows(d, devices, x0, y0, width, well, through=False, supply=None, spi
             x += box.width() + gap
             top = max(top, base + box.height())
         if well:
-            d.rect(NWELL, x0 - 0.5, y - 0.5, x0 + width + 0.5, top + 0.3)
+            d.rect(NWELL, x0 - 0.5, y - 0.5, x0 + width + 3.5, top + 0.3)
         y = top + (3.0 if well else 1.5)
 
-    # tie strips joined at one end, then out to the supply rail past the far rows
-    spine = x0 + width + 0.6 if spine_right else x0 + 0.4
+    # tie strip out to the supply rail
+    spine = x0 + 0.4
     for level in taps:
-        if spine_right:
-            d.rect(METAL1, x0 + width - 0.5, level - 0.3, spine + 0.3, level + 0.3)
         d.via1(spine, level)
     end = {None: taps[0] if well else y + 0.5, "top": y + 0.5}.get(supply, supply)
     low, high = min(end, taps[0]) - 0.4, max(end, taps[-1]) + 0.4
     d.rect(METAL2, spine - 0.1, low, spine + 0.1, high)
-    d.metal2.append((spine - 0.145, spine + 0.145, low, high, rail))
     d.supply(rail, spine, end)
     return y
 
@@ -560,14 +523,12 @@ def resistor_array(d, x0, y0):
             for x, head, side, gap, room in points:
                 lower, upper = taken.setdefault(gap, [0, 0])
                 if lower + upper >= room:
-                    d.open.append((name, x, head))
-                    continue
+                    raise SystemExit(f"no level left for {name} at ({x:.2f}, {head:.2f})")
                 half = 0.25 * (room - 1)
                 level = grid(gap + half - 0.5 * upper) if side == 0 else grid(gap - half + 0.5 * lower)
                 taken[gap][1 - side] += 1
                 d.via1(x, head)
                 d.rect(METAL2, x - 0.145, min(head, level), x + 0.145, max(head, level))
-                d.metal2.append((x - 0.145, x + 0.145, min(head, level), max(head, level), name))
                 d.reach(name, x, level, 5, 0.0, True)
     return y + height
 
@@ -815,125 +776,107 @@ def input_pair(d, x0, y0):
 # Floorplan
 # -----------------------------------------------------------------------------
 MATCHED     = {"XMIR/XM1", "XMIR/XM1A", "XMIR/XM1B", "XMIR/XM2", "XMIR/XM2A", "XMIR/XM2B", "XOTA/XMINP", "XOTA/XMINM"}
+VR_SWITCHES = {"XDAC/XM49", "XDAC/XM70", "XDAC/XM92", "XDAC/XM115"}
 
-# OTA and mirror nets on their own Metal4 track in the band between the PMOS and NMOS rows
-TRACKS      = ["PB", "PC", "VR", "BGN", "RUN", "RUNB", "BG", "VDD", "XOTA/OUT", "XOTA/tail",
-               "XOTA/fold_left", "XOTA/fold_right", "XOTA/boost_left", "XOTA/boost_right", "XOTA/mirror",
-               "XOTA/top_left", "XOTA/top_right", "XOTA/bias_sink", "XMIR/ns1", "XMIR/ns2", "XMIR/STUP",
-               "XMIR/bgi", "XMIR/bgc"]
 TRACK_PITCH = 0.6
-JOGS        = tuple(sign * 0.6 * step for step in range(30) for sign in (1, -1))[1:]
+OTA_TRACKS  = 24
 RDAC_TRACKS = 120
 RDAC_BAND   = -3.0 - RDAC_TRACKS * TRACK_PITCH
-LEFT_VSS    = -56.0
-VR_LINK     = 306.0
-RDAC_X      = 150.0
-MIRROR_GAP  = 10.0
-ESCAPE      = (108.2, 149.0, 45.0, 149.0)  # first column, last under the rdac rows, their top, last
+COLUMNS     = 108.2
+RDAC_X      = 157.0
+OTA_X       = RDAC_X + 10.0
+OTA_Y       = 35.0
+VR_LINK     = RDAC_X - 2.0
 
 
-def top_plate(d, x, y, box, net):
-    """TopMetal1 from a MIM top plate up to a Metal5 island, picked up on Metal3."""
-    cx, top = grid(x + (box.left + box.right) / 2), y + box.top
-    d.rect(TOPMETAL1, cx - 0.9, top - 1.0, cx + 0.9, top + 3.0)
-    d.rect(TOPVIA1, cx - 0.21, top + 1.8, cx + 0.21, top + 2.22)
-    d.rect(METAL5, cx - 0.6, top + 1.3, cx + 0.6, top + 2.7)
-    d.via4(cx, top + 2.0)
-    d.via3(cx, top + 2.0)
-    d.reach(net, cx, top + 2.0, 3)
+def capacitor(d, x, y, device):
+    """MIM with its top plate taken down on TopMetal1 to a Metal5 island under it, bottom plate strapped to VSS."""
+    name = d.kit.device(device[2], device[3])
+    box = d.box(name)
+    ox, oy = grid(x - box.left), grid(y - box.bottom)
+    d.place(name, ox, oy)
+    cx, bottom = grid(ox + box.center().x), oy + box.bottom
+    d.rect(TOPMETAL1, cx - 0.9, bottom - 3.0, cx + 0.9, bottom + 1.0)
+    d.rect(TOPVIA1, cx - 0.21, bottom - 2.22, cx + 0.21, bottom - 1.8)
+    d.rect(METAL5, cx - 0.6, bottom - 2.7, cx + 0.6, bottom - 1.3)
+    d.via4(cx, bottom - 2.0)
+    d.via3(cx, bottom - 2.0)
+    d.reach(device[1][0], cx, bottom - 2.0, 3)
+    middle = grid(oy + box.center().y)
+    d.rect(METAL5, ox + box.right - 0.1, middle - 1.0, RAILS["VSS"] + 0.5, middle + 1.0)
+    for offset in (-0.21, 0.21):
+        d.rect(VIA4, RAILS["VSS"] - 0.095 + offset, middle - 0.095, RAILS["VSS"] + 0.095 + offset, middle + 0.095)
+    d.rails["VSS"].append(middle)
+    return ox + box.right
 
 
 def main():
     kit = Kit()
     d = Drawing(kit)
+    devices = {name: core(name) for name in ("rdac", "ota", "mirror")}
+    mos = {name: [dev for dev in devs if dev[2].startswith("sg13") and dev[0] not in MATCHED] for name, devs in devices.items()}
+    nmos = {name: [dev for dev in devs if dev[2] == "sg13_lv_nmos"] for name, devs in mos.items()}
+    pmos = {name: [dev for dev in devs if dev[2] == "sg13_lv_pmos"] for name, devs in mos.items()}
+    rdac_width = sum(d.box(kit.device(dev[2], dev[3])).width() + 1.6 for dev in nmos["rdac"])
+    ota_width = sum(d.box(kit.device(dev[2], dev[3])).width() + 1.2 for dev in nmos["ota"] + nmos["mirror"])
+    RAILS["VSS"] = grid(max(RDAC_X + rdac_width, OTA_X + 50.0 + ota_width + 60.0) + 4.0)
+    RAILS["VDD"] = RAILS["VSS"] + 2.0
 
-    top = resistor_array(d, 0.0, 0.0)
+    # resistor array, its switches and trim logic on either side of the rdac channel
+    d.channel = "rdac"
+    resistor_array(d, 0.0, 0.0)
+    device_row(d, nmos["rdac"], RDAC_X, 0.0, False, False, gap=1.6, first=VR_SWITCHES)
+    device_row(d, pmos["rdac"], RDAC_X, RDAC_BAND - 12.0, True, True, gap=1.6)
 
-    # rdac switches and trim logic right of the array, their PMOS row under the tracks
-    rdac = [dev for dev in core("rdac") if dev[2].startswith("sg13")]
-    nmos = [dev for dev in rdac if dev[2] == "sg13_lv_nmos"]
-    pmos = [dev for dev in rdac if dev[2] == "sg13_lv_pmos"]
-    y = device_rows(d, nmos, RDAC_X, 0.0, 150.0, well=False, supply=RDAC_BAND - 2.0, gap=1.6)
-    device_rows(d, pmos, RDAC_X, RDAC_BAND - 12.0, 150.0, well=True, gap=1.6)
-
-    # mirror array, the space right of it up to the rails kept for a gate filter
-    y, width = mirror_array(d, 0.0, top + MIRROR_GAP)
-    input_y, pair_width = input_pair(d, 0.0, y + 6.0)
-
-    # OTA and mirror devices
-    others = [dev for name in ("ota", "mirror") for dev in core(name)
-              if dev[0] not in MATCHED and dev[2] in ("sg13_lv_nmos", "sg13_lv_pmos")]
-    nmos = [dev for dev in others if dev[2] == "sg13_lv_nmos"]
-    pmos = [dev for dev in others if dev[2] == "sg13_lv_pmos"]
-    y = device_rows(d, pmos, pair_width + 6.0, y + 6.0, 140.0, well=True)
+    # mirror with the input pair and the PMOS row over it, the NMOS row over the channel
+    d.channel = "ota"
+    y, width = mirror_array(d, OTA_X, OTA_Y)
+    input_y, pair_width = input_pair(d, OTA_X, y + 6.0)
+    row_x = OTA_X + pair_width + 6.0
+    y = device_row(d, pmos["ota"] + pmos["mirror"], row_x, y + 6.0, True, True, gap=1.2)
     band = max(y, input_y)
-    y = device_rows(d, nmos, pair_width + 6.0, band + 2.0 + len(TRACKS) * TRACK_PITCH, 140.0, well=False)
+    top = band + 2.0 + OTA_TRACKS * TRACK_PITCH
+    device_row(d, nmos["ota"] + nmos["mirror"], row_x, top, False, False, gap=1.2)
 
-    # bias resistor beside the mirror, capacitors beside the resistor array
-    cap_top = top - 4.0
-    plates = []
-    for dev in [dev for name in ("ota", "mirror") for dev in core(name)]:
-        if dev[2] not in ("rppd", "cap_cmim"):
-            continue
-        name = kit.device(dev[2], dev[3])
-        box = d.box(name)
-        if dev[2] == "rppd":
-            ox, oy = grid(-8.0 - box.right), grid(top + MIRROR_GAP - box.bottom)
-            d.place(name, ox, oy)
-            middle = ox + float(dev[3]["w"][:-1]) / 2
-            d.reach(dev[1][0], middle, oy - 0.28, 1, -1.0)
-            d.reach(dev[1][1], middle, oy + box.top - 0.61 + 0.28, 1)
-            continue
-        ox, oy = grid(-12.0 - box.right), grid(cap_top - box.top)
-        d.place(name, ox, oy)
-        top_plate(d, ox, oy, box, dev[1][0])
-        cap_top = oy + box.bottom - 8.0
+    # bias resistor left of the mirror
+    resistor = next(dev for dev in devices["mirror"] if dev[2] == "rppd")
+    name = kit.device(resistor[2], resistor[3])
+    box = d.box(name)
+    ox, oy = grid(OTA_X - 8.0 - box.right), grid(OTA_Y - box.bottom)
+    d.place(name, ox, oy)
+    middle = ox + float(resistor[3]["w"][:-1]) / 2
+    d.reach(resistor[1][0], middle, oy - 0.28, 1, -1.0)
+    d.reach(resistor[1][1], middle, oy + box.top - 0.61 + 0.28, 1)
 
-        # bottom plate out to a VSS rail of its own on the left
-        middle = grid(oy + (box.top + box.bottom) / 2)
-        d.rect(METAL5, LEFT_VSS - 0.5, middle - 1.0, ox + box.left + 0.1, middle + 1.0)
-        for offset in (-0.21, 0.21):
-            d.rect(VIA4, LEFT_VSS - 0.095 + offset, middle - 0.095, LEFT_VSS + 0.095 + offset, middle + 0.095)
-        plates.append(middle)
+    # capacitors right of the NMOS row, over the channel
+    x = row_x + ota_width + 6.0
+    for device in [dev for name in ("ota", "mirror") for dev in devices[name] if dev[2] == "cap_cmim"]:
+        x = capacitor(d, x, top + 14.0, device) + 6.0
+    assert x < RAILS["VSS"], x
 
-    # OTA and mirror wiring
-    # Nets picked up mostly under the band take its lower tracks, so that drops from above and
-    # from below seldom pass each other.
-    def height(net):
-        points = [point[1] for point in d.access[net] if point[1] >= 100.0]
-        return sum(points) / len(points)
+    # channels: nets in order of their mean height, VR on the rdac channel's first track
+    def height(channel, net):
+        points = d.access[(channel, net)]
+        return sum(point[1] for point in points) / len(points)
 
-    for k, net in enumerate(sorted(TRACKS, key=height)):
-        d.join(net, grid(band + 1.0 + k * TRACK_PITCH), 100.0)
+    nets = {channel: sorted((net for key, net in d.access if key == channel and (len(d.access[(key, net)]) > 1 or net in RAILS)),
+                            key=lambda net: height(channel, net)) for channel in ("rdac", "ota")}
+    nets["rdac"] = ["VR"] + [net for net in reversed(nets["rdac"]) if net != "VR"]
+    assert len(nets["rdac"]) <= RDAC_TRACKS and len(nets["ota"]) <= OTA_TRACKS, {k: len(v) for k, v in nets.items()}
+    for k, net in enumerate(nets["ota"]):
+        d.join("ota", net, grid(band + 1.0 + k * TRACK_PITCH))
+    for k, net in enumerate(nets["rdac"]):
+        d.join("rdac", net, grid(-3.0 - k * TRACK_PITCH))
 
-    # rdac wiring on tracks under the whole core
-    def depth(net):
-        points = [point[1] for point in d.access[net] if point[1] < top + MIRROR_GAP]
-        return -sum(points) / len(points)
-
-    rdac = [net for net, points in d.access.items() if len([point for point in points if point[1] < top + MIRROR_GAP]) > 1]
-    assert len(rdac) <= RDAC_TRACKS, len(rdac)
-    for k, net in enumerate(sorted(rdac, key=depth)):
-        d.join(net, grid(-3.0 - k * TRACK_PITCH), -100.0, top + MIRROR_GAP)
-
-    # VR from the rdac tracks up to the OTA tracks on Metal3, right of the core
+    # VR from the rdac channel up to the OTA channel on Metal3, left of the switches
     levels = [level for left, right, level, net in d.tracks if net == "VR"]
     for left, right, level, net in [track for track in d.tracks if track[3] == "VR"]:
-        d.rect(METAL4, right, level - 0.15, VR_LINK + 0.3, level + 0.15)
+        d.rect(METAL4, VR_LINK - 0.3, level - 0.15, left, level + 0.15)
         d.via3(VR_LINK, level)
     d.rect(METAL3, VR_LINK - 0.14, min(levels) - 0.145, VR_LINK + 0.14, max(levels) + 0.145)
 
-    # left VSS rail of the capacitors, tied to the main one under the core
-    link = RDAC_BAND - 4.0
-    d.rect(METAL4, LEFT_VSS - 0.5, link - 0.5, LEFT_VSS + 0.5, max(plates) + 1.0)
-    d.rect(METAL5, LEFT_VSS - 0.5, link - 0.5, RAILS["VSS"] + 0.5, link + 0.5)
-    for x in (LEFT_VSS, RAILS["VSS"]):
-        for offset in (-0.21, 0.21):
-            d.rect(VIA4, x - 0.095 + offset, link - 0.095, x + 0.095 + offset, link + 0.095)
-    d.rails["VSS"].append(link)
-
     # ports on gate pads and on a substrate tie
-    gates = {dev[1][1]: dev[0] for name in ("rdac", "mirror", "ota") for dev in reversed(core(name))
+    gates = {dev[1][1]: dev[0] for name in ("rdac", "mirror", "ota") for dev in reversed(devices[name])
              if dev[2].startswith("sg13")}
     for net, device in (("RUN", "XMIR/XMS1"), ("RUNB", "XMIR/XGP1"), ("BG", "XMIR/XGN2"),
                         *((f"T{bit}", gates[f"T{bit}"]) for bit in range(7))):
@@ -944,9 +887,8 @@ def main():
 
     d.write(OUT)
 
-    # An unplaced drop or two nets' drops too close leave the layout unmatched: fail on them.
-    problems = [f"no room for a drop of {net} at ({x:.2f}, {y:.2f})" for net, x, y in d.open]
-    problems += [f"drops of {net} and {other} too close at ({x:.2f}, {y:.2f})" for net, other, x, y in d.crossings()]
+    # Drops of two nets too close leave the layout unmatched: fail on them.
+    problems = [f"drops of {net} and {other} too close at ({x:.2f}, {y:.2f})" for net, other, x, y in d.crossings()]
     if problems:
         raise SystemExit("\n".join(problems))
 
