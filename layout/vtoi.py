@@ -301,7 +301,7 @@ class Drawing:
 # -----------------------------------------------------------------------------
 # Plain device rows
 # -----------------------------------------------------------------------------
-def device_row(d, devices, x0, y0, well, far, supply=None, gap=0.8, first=()):
+def device_row(d, devices, x0, y0, well, far, supply=None, gap=0.8, first=(), last=()):
     """One row of devices over a tap strip: a P+ tie under NMOS, an N-well tie and one well under PMOS.
 
     Every gate gets a poly bar over its fingers with one contact, the pad kept in d.pads. A row
@@ -309,7 +309,7 @@ def device_row(d, devices, x0, y0, well, far, supply=None, gap=0.8, first=()):
     column of its terminal, so drops of one row never meet and the two rows never share a layer.
     """
     # devices on one gate net side by side, left and right halves of a pair together
-    devices = sorted(devices, key=lambda device: (device[0] not in first, re.sub(r"_(left|right)$", "", device[1][1])))
+    devices = sorted(devices, key=lambda device: ((device[0] not in first) + (device[0] in last), re.sub(r"_(left|right)$", "", device[1][1])))
     rows = [devices]
     width = sum(d.box(d.kit.device(device[2], device[3])).width() + gap for device in devices)
 
@@ -782,11 +782,14 @@ TRACK_PITCH = 0.6
 OTA_TRACKS  = 24
 RDAC_TRACKS = 120
 RDAC_BAND   = -3.0 - RDAC_TRACKS * TRACK_PITCH
-COLUMNS     = 108.2
-RDAC_X      = 157.0
+COLUMNS     = (SLOTS + 2) * PITCH_R + 12.2
+COLUMN_ROOM = 80
+RDAC_X      = COLUMNS + COLUMN_ROOM * 0.6 + 1.0
 OTA_X       = RDAC_X + 10.0
 OTA_Y       = 35.0
 VR_LINK     = RDAC_X - 2.0
+CAPS        = 56.0
+OUT_FIRST   = {"XOTA/XMN", "XOTA/XMOFFO", "XOTA/XMCASNR", *(f"XOTA/XMNS{k}" for k in range(1, 13))}
 
 
 def capacitor(d, x, y, device):
@@ -817,16 +820,16 @@ def main():
     mos = {name: [dev for dev in devs if dev[2].startswith("sg13") and dev[0] not in MATCHED] for name, devs in devices.items()}
     nmos = {name: [dev for dev in devs if dev[2] == "sg13_lv_nmos"] for name, devs in mos.items()}
     pmos = {name: [dev for dev in devs if dev[2] == "sg13_lv_pmos"] for name, devs in mos.items()}
-    rdac_width = sum(d.box(kit.device(dev[2], dev[3])).width() + 1.6 for dev in nmos["rdac"])
+    rdac_width = sum(d.box(kit.device(dev[2], dev[3])).width() + 1.2 for dev in nmos["rdac"])
     ota_width = sum(d.box(kit.device(dev[2], dev[3])).width() + 1.2 for dev in nmos["ota"] + nmos["mirror"])
-    RAILS["VSS"] = grid(max(RDAC_X + rdac_width, OTA_X + 50.0 + ota_width + 60.0) + 4.0)
+    RAILS["VSS"] = grid(max(RDAC_X + rdac_width, OTA_X + 50.0 + CAPS + ota_width) + 4.0)
     RAILS["VDD"] = RAILS["VSS"] + 2.0
 
     # resistor array, its switches and trim logic on either side of the rdac channel
     d.channel = "rdac"
     resistor_array(d, 0.0, 0.0)
-    device_row(d, nmos["rdac"], RDAC_X, 0.0, False, False, gap=1.6, first=VR_SWITCHES)
-    device_row(d, pmos["rdac"], RDAC_X, RDAC_BAND - 12.0, True, True, gap=1.6)
+    device_row(d, nmos["rdac"], RDAC_X, 0.0, False, False, gap=1.2, first=VR_SWITCHES)
+    device_row(d, pmos["rdac"], RDAC_X, RDAC_BAND - 12.0, True, True, gap=1.2)
 
     # mirror with the input pair and the PMOS row over it, the NMOS row over the channel
     d.channel = "ota"
@@ -836,7 +839,7 @@ def main():
     y = device_row(d, pmos["ota"] + pmos["mirror"], row_x, y + 6.0, True, True, gap=1.2)
     band = max(y, input_y)
     top = band + 2.0 + OTA_TRACKS * TRACK_PITCH
-    device_row(d, nmos["ota"] + nmos["mirror"], row_x, top, False, False, gap=1.2)
+    device_row(d, nmos["ota"] + nmos["mirror"], row_x + CAPS, top, False, False, gap=1.2, first=OUT_FIRST, last={"XMIR/XMBR"})
 
     # bias resistor left of the mirror
     resistor = next(dev for dev in devices["mirror"] if dev[2] == "rppd")
@@ -848,11 +851,11 @@ def main():
     d.reach(resistor[1][0], middle, oy - 0.28, 1, -1.0)
     d.reach(resistor[1][1], middle, oy + box.top - 0.61 + 0.28, 1)
 
-    # capacitors right of the NMOS row, over the channel
-    x = row_x + ota_width + 6.0
-    for device in [dev for name in ("ota", "mirror") for dev in devices[name] if dev[2] == "cap_cmim"]:
-        x = capacitor(d, x, top + 14.0, device) + 6.0
-    assert x < RAILS["VSS"], x
+    # capacitors left of the NMOS row, over the channel
+    x = row_x
+    for device in sorted((dev for name in ("ota", "mirror") for dev in devices[name] if dev[2] == "cap_cmim"), key=lambda dev: dev[3]["w"]):
+        x = capacitor(d, x, top + 2.0, device) + 4.0
+    assert x < row_x + CAPS, x
 
     # channels: nets in order of their mean height, VR on the rdac channel's first track
     def height(channel, net):
@@ -867,6 +870,8 @@ def main():
         d.join("ota", net, grid(band + 1.0 + k * TRACK_PITCH))
     for k, net in enumerate(nets["rdac"]):
         d.join("rdac", net, grid(-3.0 - k * TRACK_PITCH))
+
+    assert d.columns <= COLUMN_ROOM, d.columns
 
     # VR from the rdac channel up to the OTA channel on Metal3, left of the switches
     levels = [level for left, right, level, net in d.tracks if net == "VR"]
