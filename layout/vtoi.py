@@ -780,31 +780,29 @@ VR_SWITCHES = {"XDAC/XM49", "XDAC/XM70", "XDAC/XM92", "XDAC/XM115"}
 
 TRACK_PITCH = 0.6
 OTA_TRACKS  = 24
-RDAC_TRACKS = 120
-RDAC_BAND   = -3.0 - RDAC_TRACKS * TRACK_PITCH
+RDAC_TRACKS = 90
 COLUMNS     = (SLOTS + 2) * PITCH_R + 12.2
 COLUMN_ROOM = 80
 RDAC_X      = COLUMNS + COLUMN_ROOM * 0.6 + 1.0
-OTA_X       = RDAC_X + 10.0
-OTA_Y       = 35.0
 VR_LINK     = RDAC_X - 2.0
-CAPS        = 56.0
+CAP_X       = RDAC_X + 6.0
+OTA_X       = CAP_X + 62.0
 OUT_FIRST   = {"XOTA/XMN", "XOTA/XMOFFO", "XOTA/XMCASNR", *(f"XOTA/XMNS{k}" for k in range(1, 13))}
 
 
 def capacitor(d, x, y, device):
-    """MIM with its top plate taken down on TopMetal1 to a Metal5 island under it, bottom plate strapped to VSS."""
+    """MIM with its top plate taken up on TopMetal1 to a Metal5 island over it, bottom plate strapped to VSS."""
     name = d.kit.device(device[2], device[3])
     box = d.box(name)
     ox, oy = grid(x - box.left), grid(y - box.bottom)
     d.place(name, ox, oy)
-    cx, bottom = grid(ox + box.center().x), oy + box.bottom
-    d.rect(TOPMETAL1, cx - 0.9, bottom - 3.0, cx + 0.9, bottom + 1.0)
-    d.rect(TOPVIA1, cx - 0.21, bottom - 2.22, cx + 0.21, bottom - 1.8)
-    d.rect(METAL5, cx - 0.6, bottom - 2.7, cx + 0.6, bottom - 1.3)
-    d.via4(cx, bottom - 2.0)
-    d.via3(cx, bottom - 2.0)
-    d.reach(device[1][0], cx, bottom - 2.0, 3)
+    cx, top = grid(ox + box.center().x), oy + box.top
+    d.rect(TOPMETAL1, cx - 0.9, top - 1.0, cx + 0.9, top + 3.0)
+    d.rect(TOPVIA1, cx - 0.21, top + 1.8, cx + 0.21, top + 2.22)
+    d.rect(METAL5, cx - 0.6, top + 1.3, cx + 0.6, top + 2.7)
+    d.via4(cx, top + 2.0)
+    d.via3(cx, top + 2.0)
+    d.reach(device[1][0], cx, top + 2.0, 3)
     middle = grid(oy + box.center().y)
     d.rect(METAL5, ox + box.right - 0.1, middle - 1.0, RAILS["VSS"] + 0.5, middle + 1.0)
     for offset in (-0.21, 0.21):
@@ -820,42 +818,42 @@ def main():
     mos = {name: [dev for dev in devs if dev[2].startswith("sg13") and dev[0] not in MATCHED] for name, devs in devices.items()}
     nmos = {name: [dev for dev in devs if dev[2] == "sg13_lv_nmos"] for name, devs in mos.items()}
     pmos = {name: [dev for dev in devs if dev[2] == "sg13_lv_pmos"] for name, devs in mos.items()}
-    rdac_width = sum(d.box(kit.device(dev[2], dev[3])).width() + 1.2 for dev in nmos["rdac"])
-    ota_width = sum(d.box(kit.device(dev[2], dev[3])).width() + 1.2 for dev in nmos["ota"] + nmos["mirror"])
-    RAILS["VSS"] = grid(max(RDAC_X + rdac_width, OTA_X + 50.0 + CAPS + ota_width) + 4.0)
+    widths = {name: sum(d.box(kit.device(dev[2], dev[3])).width() + 1.2 for dev in devs) for name, devs in
+              (("rdac", nmos["rdac"]), ("ota", nmos["ota"] + nmos["mirror"]))}
+    RAILS["VSS"] = grid(max(RDAC_X + widths["rdac"], OTA_X + 42.0 + widths["ota"]) + 6.0)
     RAILS["VDD"] = RAILS["VSS"] + 2.0
 
-    # resistor array, its switches and trim logic on either side of the rdac channel
-    d.channel = "rdac"
-    resistor_array(d, 0.0, 0.0)
-    device_row(d, nmos["rdac"], RDAC_X, 0.0, False, False, gap=1.2, first=VR_SWITCHES)
-    device_row(d, pmos["rdac"], RDAC_X, RDAC_BAND - 12.0, True, True, gap=1.2)
-
-    # mirror with the input pair and the PMOS row over it, the NMOS row over the channel
+    # mirror with the input pair and the PMOS row over it, the NMOS row over the OTA channel
     d.channel = "ota"
-    y, width = mirror_array(d, OTA_X, OTA_Y)
+    y, width = mirror_array(d, OTA_X, 0.0)
     input_y, pair_width = input_pair(d, OTA_X, y + 6.0)
     row_x = OTA_X + pair_width + 6.0
     y = device_row(d, pmos["ota"] + pmos["mirror"], row_x, y + 6.0, True, True, gap=1.2)
     band = max(y, input_y)
     top = band + 2.0 + OTA_TRACKS * TRACK_PITCH
-    device_row(d, nmos["ota"] + nmos["mirror"], row_x + CAPS, top, False, False, gap=1.2, first=OUT_FIRST, last={"XMIR/XMBR"})
+    y = device_row(d, nmos["ota"] + nmos["mirror"], row_x, top, False, False, gap=1.2, first=OUT_FIRST, last={"XMIR/XMBR"})
 
-    # bias resistor left of the mirror
+    # bias resistor and capacitors left of the mirror
     resistor = next(dev for dev in devices["mirror"] if dev[2] == "rppd")
     name = kit.device(resistor[2], resistor[3])
     box = d.box(name)
-    ox, oy = grid(OTA_X - 8.0 - box.right), grid(OTA_Y - box.bottom)
+    ox, oy = grid(VR_LINK + 2.0 - box.left), grid(-box.bottom)
     d.place(name, ox, oy)
     middle = ox + float(resistor[3]["w"][:-1]) / 2
     d.reach(resistor[1][0], middle, oy - 0.28, 1, -1.0)
     d.reach(resistor[1][1], middle, oy + box.top - 0.61 + 0.28, 1)
-
-    # capacitors left of the NMOS row, over the channel
-    x = row_x
+    x = CAP_X
     for device in sorted((dev for name in ("ota", "mirror") for dev in devices[name] if dev[2] == "cap_cmim"), key=lambda dev: dev[3]["w"]):
-        x = capacitor(d, x, top + 2.0, device) + 4.0
-    assert x < row_x + CAPS, x
+        x = capacitor(d, x, 1.0, device) + 4.0
+    assert x < OTA_X - 4.5, x
+
+    # resistor array, its switches under the rdac channel and the trim logic over it
+    d.channel = "rdac"
+    resistor_array(d, 0.0, 0.0)
+    rdac_y = y + 3.0
+    y = device_row(d, nmos["rdac"], RDAC_X, rdac_y, False, True, supply=rdac_y + 0.5, gap=1.2, first=VR_SWITCHES)
+    rdac_band = y + 1.0
+    device_row(d, pmos["rdac"], RDAC_X, rdac_band + RDAC_TRACKS * TRACK_PITCH + 2.0, True, False, gap=1.2)
 
     # channels: nets in order of their mean height, VR on the rdac channel's first track
     def height(channel, net):
@@ -864,12 +862,12 @@ def main():
 
     nets = {channel: sorted((net for key, net in d.access if key == channel and (len(d.access[(key, net)]) > 1 or net in RAILS)),
                             key=lambda net: height(channel, net)) for channel in ("rdac", "ota")}
-    nets["rdac"] = ["VR"] + [net for net in reversed(nets["rdac"]) if net != "VR"]
+    nets["rdac"] = ["VR"] + [net for net in nets["rdac"] if net != "VR"]
     assert len(nets["rdac"]) <= RDAC_TRACKS and len(nets["ota"]) <= OTA_TRACKS, {k: len(v) for k, v in nets.items()}
     for k, net in enumerate(nets["ota"]):
         d.join("ota", net, grid(band + 1.0 + k * TRACK_PITCH))
     for k, net in enumerate(nets["rdac"]):
-        d.join("rdac", net, grid(-3.0 - k * TRACK_PITCH))
+        d.join("rdac", net, grid(rdac_band + k * TRACK_PITCH))
 
     assert d.columns <= COLUMN_ROOM, d.columns
 
@@ -886,7 +884,7 @@ def main():
     for net, device in (("RUN", "XMIR/XMS1"), ("RUNB", "XMIR/XGP1"), ("BG", "XMIR/XGN2"),
                         *((f"T{bit}", gates[f"T{bit}"]) for bit in range(7))):
         d.port(net, METAL1, *d.pads[device], 0.26, 0.36)
-    d.port("VSS", METAL1, RDAC_X + 0.5, 0.5, 0.6)
+    d.port("VSS", METAL1, RDAC_X + 0.5, rdac_y + 0.5, 0.6)
     for net, levels in d.rails.items():
         d.rect(METAL4, RAILS[net] - 0.5, min(levels) - 0.5, RAILS[net] + 0.5, max(levels) + 0.5)
 
