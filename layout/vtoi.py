@@ -779,6 +779,7 @@ MATCHED     = {"XMIR/XM1", "XMIR/XM1A", "XMIR/XM1B", "XMIR/XM2", "XMIR/XM2A", "X
 VR_SWITCHES = {"XDAC/XM49", "XDAC/XM70", "XDAC/XM92", "XDAC/XM115"}
 
 TRACK_PITCH = 0.6
+OTA_PITCH   = 1.2
 OTA_TRACKS  = 24
 RDAC_TRACKS = 90
 COLUMNS     = (SLOTS + 2) * PITCH_R + 12.2
@@ -787,27 +788,25 @@ RDAC_X      = COLUMNS + COLUMN_ROOM * 0.6 + 1.0
 VR_LINK     = RDAC_X - 2.0
 CAP_X       = RDAC_X + 6.0
 OTA_X       = CAP_X + 62.0
+VSS_STRAP   = -3.0
 OUT_FIRST   = {"XOTA/XMN", "XOTA/XMOFFO", "XOTA/XMCASNR", *(f"XOTA/XMNS{k}" for k in range(1, 13))}
 
 
 def capacitor(d, x, y, device):
-    """MIM with its top plate taken up on TopMetal1 to a Metal5 island over it, bottom plate strapped to VSS."""
+    """MIM hung from y, its top plate taken up on TopMetal1 to a Metal5 island, its bottom plate down to VSS under the block."""
     name = d.kit.device(device[2], device[3])
     box = d.box(name)
-    ox, oy = grid(x - box.left), grid(y - box.bottom)
+    ox, oy = grid(x - box.left), grid(y - box.top)
     d.place(name, ox, oy)
-    cx, top = grid(ox + box.center().x), oy + box.top
-    d.rect(TOPMETAL1, cx - 0.9, top - 1.0, cx + 0.9, top + 3.0)
-    d.rect(TOPVIA1, cx - 0.21, top + 1.8, cx + 0.21, top + 2.22)
-    d.rect(METAL5, cx - 0.6, top + 1.3, cx + 0.6, top + 2.7)
-    d.via4(cx, top + 2.0)
-    d.via3(cx, top + 2.0)
-    d.reach(device[1][0], cx, top + 2.0, 3)
-    middle = grid(oy + box.center().y)
-    d.rect(METAL5, ox + box.right - 0.1, middle - 1.0, RAILS["VSS"] + 0.5, middle + 1.0)
-    for offset in (-0.21, 0.21):
-        d.rect(VIA4, RAILS["VSS"] - 0.095 + offset, middle - 0.095, RAILS["VSS"] + 0.095 + offset, middle + 0.095)
-    d.rails["VSS"].append(middle)
+    cx = grid(ox + box.center().x)
+    d.rect(TOPMETAL1, cx - 0.9, y - 1.0, cx + 0.9, y + 3.0)
+    d.rect(TOPVIA1, cx - 0.21, y + 1.8, cx + 0.21, y + 2.22)
+    d.rect(METAL5, cx - 0.6, y + 1.3, cx + 0.6, y + 2.7)
+    d.via4(cx, y + 2.0)
+    d.via3(cx, y + 2.0)
+    d.reach(device[1][0], cx, y + 2.0, 3)
+    d.rect(METAL5, ox + box.left, VSS_STRAP - 1.0, ox + box.left + 2.0, oy + box.bottom + 1.0)
+    d.rect(METAL5, ox + box.left, VSS_STRAP - 1.0, RAILS["VSS"] + 0.5, VSS_STRAP + 1.0)
     return ox + box.right
 
 
@@ -828,9 +827,10 @@ def main():
     y, width = mirror_array(d, OTA_X, 0.0)
     input_y, pair_width = input_pair(d, OTA_X, y + 6.0)
     row_x = OTA_X + pair_width + 6.0
-    y = device_row(d, pmos["ota"] + pmos["mirror"], row_x, y + 6.0, True, True, gap=1.2)
+    y = device_row(d, pmos["ota"] + pmos["mirror"], row_x, y + 6.0, True, True, gap=1.2,
+                   first={"XOTA/XMCASPL", "XOTA/XMCASPR", "XOTA/XMTOPL", "XOTA/XMTOPR"})
     band = max(y, input_y)
-    top = band + 2.0 + OTA_TRACKS * TRACK_PITCH
+    top = band + 2.0 + OTA_TRACKS * OTA_PITCH
     y = device_row(d, nmos["ota"] + nmos["mirror"], row_x, top, False, False, gap=1.2, first=OUT_FIRST, last={"XMIR/XMBR"})
 
     # bias resistor and capacitors left of the mirror
@@ -844,8 +844,11 @@ def main():
     d.reach(resistor[1][1], middle, oy + box.top - 0.61 + 0.28, 1)
     x = CAP_X
     for device in sorted((dev for name in ("ota", "mirror") for dev in devices[name] if dev[2] == "cap_cmim"), key=lambda dev: dev[3]["w"]):
-        x = capacitor(d, x, 1.0, device) + 4.0
+        x = capacitor(d, x, band - 4.0, device) + 4.0
     assert x < OTA_X - 4.5, x
+    for offset in (-0.21, 0.21):
+        d.rect(VIA4, RAILS["VSS"] - 0.095 + offset, VSS_STRAP - 0.095, RAILS["VSS"] + 0.095 + offset, VSS_STRAP + 0.095)
+    d.rails["VSS"].append(VSS_STRAP)
 
     # resistor array, its switches under the rdac channel and the trim logic over it
     d.channel = "rdac"
@@ -865,7 +868,7 @@ def main():
     nets["rdac"] = ["VR"] + [net for net in nets["rdac"] if net != "VR"]
     assert len(nets["rdac"]) <= RDAC_TRACKS and len(nets["ota"]) <= OTA_TRACKS, {k: len(v) for k, v in nets.items()}
     for k, net in enumerate(nets["ota"]):
-        d.join("ota", net, grid(band + 1.0 + k * TRACK_PITCH))
+        d.join("ota", net, grid(band + 1.0 + k * OTA_PITCH))
     for k, net in enumerate(nets["rdac"]):
         d.join("rdac", net, grid(rdac_band + k * TRACK_PITCH))
 
