@@ -819,7 +819,7 @@ def main():
     pmos = {name: [dev for dev in devs if dev[2] == "sg13_lv_pmos"] for name, devs in mos.items()}
     widths = {name: sum(d.box(kit.device(dev[2], dev[3])).width() + 1.2 for dev in devs) for name, devs in
               (("rdac", nmos["rdac"]), ("ota", nmos["ota"] + nmos["mirror"]))}
-    RAILS["VSS"] = grid(max(RDAC_X + widths["rdac"], OTA_X + 42.0 + widths["ota"]) + 6.0)
+    RAILS["VSS"] = grid(max(RDAC_X + widths["rdac"], CAP_X + widths["ota"], OTA_X + 170.0) + 6.0)
     RAILS["VDD"] = RAILS["VSS"] + 2.0
 
     # mirror with the input pair and the PMOS row over it, the NMOS row over the OTA channel
@@ -831,7 +831,7 @@ def main():
                    first={"XOTA/XMCASPL", "XOTA/XMCASPR", "XOTA/XMTOPL", "XOTA/XMTOPR"})
     band = max(y, input_y)
     top = band + 2.0 + OTA_TRACKS * OTA_PITCH
-    y = device_row(d, nmos["ota"] + nmos["mirror"], row_x, top, False, False, gap=1.2, first=OUT_FIRST, last={"XMIR/XMBR"})
+    y = device_row(d, nmos["ota"] + nmos["mirror"], CAP_X, top, False, False, gap=1.2, first=OUT_FIRST, last={"XMIR/XMBR"})
 
     # bias resistor and capacitors left of the mirror
     resistor = next(dev for dev in devices["mirror"] if dev[2] == "rppd")
