@@ -160,6 +160,12 @@ class Drawing:
         self.pad(METAL[level], x, y, dx, dy)
         self.pad(METAL[level + 1], x, y, dx, dy)
 
+    def riser(self, x, y0, y1, top=1, bottom=1, over=0.0):
+        """Metal2 up one column between vias at two heights."""
+        self.via(bottom, x, y0)
+        self.via(top, x, y1)
+        self.rect(METAL[2], x - 0.1, min(y0, y1) - over, x + 0.1, max(y0, y1) + over)
+
     def supply(self, net, x, y):
         """Metal5 from a via stack on Metal2 at (x, y) to the net's rail on Metal4."""
         self.via(2, x, y)
@@ -565,14 +571,9 @@ def mirror_array(d, x0, y0):
 
         # sources to the main well ties
         for y, level in ((row1 + 0.5, tap1 + 0.5), (row2 + 9.5, tap2 + 0.5)):
-            d.via(1, x + 0.15, y)
-            d.via(1, x + 0.15, level)
-            d.rect(METAL[2], x + 0.05, min(y, level), x + 0.25, max(y, level))
+            for column in (0.15, 2.53) if lower == "D" else (0.15,):
+                d.riser(x + column, y, level)
         if lower == "D":
-            for y, level in ((row1 + 0.5, tap1 + 0.5), (row2 + 9.5, tap2 + 0.5)):
-                d.via(1, x + 2.53, y)
-                d.via(1, x + 2.53, level)
-                d.rect(METAL[2], x + 2.43, min(y, level), x + 2.63, max(y, level))
             continue
 
         # main drains down and up to their cascodes, tapped onto the node buses
@@ -587,9 +588,7 @@ def mirror_array(d, x0, y0):
 
         # cascode drains out to the drain buses
         for y, level in ((low + 2.5, outer[drain[lower]][0]), (high + 9.5, outer[drain[upper]][1])):
-            d.via(1, x + 0.15, y)
-            d.rect(METAL[2], x + 0.05, min(y, level) - 0.1, x + 0.25, max(y, level) + 0.1)
-            d.via(2, x + 0.15, level)
+            d.riser(x + 0.15, y, level, 2, 1, 0.1)
 
     # gate buses past the dummies: PB along the middle of the main rows, PC over each cascode row
     first, last = x0 + PITCH_M, x0 + (len(rows[0]) - 2) * PITCH_M
@@ -608,16 +607,9 @@ def mirror_array(d, x0, y0):
     d.rect(NWELL, x0 - 0.5, tap1 - 0.5, right, tap2 + 1.5)
 
     # bus ends: each net joined from its lower level to its upper one
-    for offset, levels in enumerate(outer.values()):
-        xs = right + 1.0 + offset * 0.8
-        d.rect(METAL[2], xs - 0.1, levels[0] - 0.1, xs + 0.1, levels[1] + 0.1)
-        for level in levels:
-            d.via(2, xs, level)
-    for offset, levels in enumerate(inner.values()):
-        xs = x0 - 1.0 - offset * 0.8
-        d.rect(METAL[2], xs - 0.1, levels[0] - 0.1, xs + 0.1, levels[1] + 0.1)
-        for level in levels:
-            d.via(2, xs, level)
+    for offset, (outer_levels, inner_levels) in enumerate(zip(outer.values(), inner.values())):
+        d.riser(right + 1.0 + offset * 0.8, *outer_levels, 2, 2, 0.1)
+        d.riser(x0 - 1.0 - offset * 0.8, *inner_levels, 2, 2, 0.1)
     xs = x0 - 4.0
     d.rect(METAL[1], xs - 0.15, low + 12.35, xs + 0.15, high - 0.35)
     d.port("PC", 1, xs, (low + high) / 2, 0.3)
@@ -660,15 +652,10 @@ def input_pair(d, x0, y0):
                 d.rect(METAL[1], x + 0.07, min(gate, row + 5.0), x + 0.23, max(gate, row + 5.0))
 
             # sources to the tail tie, drains out to the drain buses
-            source, end = (row + 9.5, row + 12.0) if side == 0 else (row + 0.5, row + 10.0)
-            d.via(1, x + 0.15, source)
-            d.via(1, x + 0.15, tap + 0.5)
-            d.rect(METAL[2], x + 0.05, min(source, tap + 0.5), x + 0.25, max(source, tap + 0.5))
-            drain = row + 0.5 if side == 0 else row + 9.5
-            d.via(1, x + 2.53, drain)
+            source = row + 9.5 if side == 0 else row + 0.5
+            d.riser(x + 0.15, source, tap + 0.5)
             level = tap + 0.5 if unit_name == "D" else drains[unit_name][side]
-            d.rect(METAL[2], x + 2.43, min(drain, level) - 0.1, x + 2.63, max(drain, level) + 0.1)
-            d.via(1 if unit_name == "D" else 2, x + 2.53, level)
+            d.riser(x + 2.53, row + 0.5 if side == 0 else row + 9.5, level, 1 if unit_name == "D" else 2, 1, 0.1)
 
     d.tap("ntap1", x0, tap, width - 0.6)
     d.rect(METAL[1], x0 - 0.8, tap + 0.35, x0 + 0.3, tap + 0.65)
@@ -678,9 +665,7 @@ def input_pair(d, x0, y0):
     for xs, net in ((x0 - 1.2, "P"), (right + 2.0, "M")):
         d.rect(METAL[1], xs - 0.15, gates[net][0] - 0.15, xs + 0.15, gates[net][1] + 0.15)
     for xs, net in ((right + 0.6, "P"), (right + 1.2, "M")):
-        d.rect(METAL[2], xs - 0.1, drains[net][0] - 0.1, xs + 0.1, drains[net][1] + 0.1)
-        for level in drains[net]:
-            d.via(2, xs, level)
+        d.riser(xs, *drains[net], 2, 2, 0.1)
     for level in gates["P"]:
         d.via(1, x0 + pitch + 0.6, level)
         d.rect(METAL[2], x0 - 1.2, level - 0.1, x0 + pitch + 0.6, level + 0.1)
