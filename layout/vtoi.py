@@ -37,8 +37,8 @@ SPARE_GAP   = 4.0
 PITCH_M     = 3.7       # mirror finger
 TRACK_PITCH = 0.6       # rdac channel
 OTA_PITCH   = 1.2       # OTA channel
-RDAC_TRACKS = 90
-OTA_TRACKS  = 24
+RDAC_TRACKS = 84
+OTA_TRACKS  = 23
 COLUMNS     = (SLOTS + 2) * PITCH_R + 12.2
 COLUMN_ROOM = 80
 RDAC_X      = COLUMNS + COLUMN_ROOM * 0.6 + 1.0
@@ -530,7 +530,7 @@ def mirror_array(d, x0, y0):
     row1, row2 = tap1 + 2.0, tap1 + 14.0
     tap2 = tap1 + 26.0
     high = tap2 + 3.7                   # upper cascode
-    outer = {"PB": (y0 + 0.4, high + 15.0), "IA": (y0 + 1.2, high + 14.2), "IB": (y0 + 2.0, high + 13.4)}
+    outer = {"PB": (y0 - 0.4, high + 15.8), "IA": (y0 + 1.2, high + 14.2), "IB": (y0 + 2.0, high + 13.4)}
     inner = {"x": (low + 13.5, tap2 - 0.9), "xa": (low + 14.2, tap2 - 0.2), "xb": (low + 15.0, tap2 + 1.4)}
     for left, buses in ((x0 - 0.5, outer), (x0 - 3.0, inner)):
         for levels in buses.values():
@@ -619,7 +619,7 @@ def mirror_array(d, x0, y0):
     d.supply("VDD", x0 + width - 1.17, tap2 + 0.5)
     d.reach("PC", xs, high - 1.0, 1)
     d.reach("PB", x0 + 0.6, outer["PB"][1], 3)
-    return high + 15.5, width
+    return high + 16.3, width
 
 
 def input_pair(d, x0, y0):
@@ -716,7 +716,8 @@ def main():
     d.channel = "ota"
     y, width = mirror_array(d, OTA_X, 0.0)
     input_y, pair_width = input_pair(d, OTA_X, y + 6.0)
-    y = device_row(d, pmos["analog"], OTA_X + pair_width + 6.0, y + 6.0, True, True, first=PC_FIRST)
+    rise = 4.9 + max(d.box(kit.device(*dev[2:])).height() for dev in pmos["analog"])
+    y = device_row(d, pmos["analog"], OTA_X + pair_width + 6.0, max(y + 6.0, input_y - rise), True, True, first=PC_FIRST)
     band = max(y, input_y)
     top = band + 2.0 + OTA_TRACKS * OTA_PITCH
     y = device_row(d, nmos["analog"], CAP_X, top, False, False, first=OUT_FIRST, last={"XMIR/XMBR"})
@@ -725,7 +726,7 @@ def main():
     resistor = next(dev for dev in devices["mirror"] if dev[2] == "rppd")
     name = kit.device(*resistor[2:])
     box = d.box(name)
-    ox, oy = grid(VR_LINK + 2.0 - box.left), grid(-box.bottom)
+    ox, oy = grid(VR_LINK + 2.0 - box.left), grid(band - 4.0 - box.top)
     d.place(name, ox, oy)
     middle = ox + float(resistor[3]["w"][:-1]) / 2
     d.reach(resistor[1][0], middle, oy - 0.28, 1, -1.0)
