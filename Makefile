@@ -5,7 +5,7 @@ PYTHON ?= python3
 CODE   ?= 66
 CORNER ?= tt
 
-.PHONY: all netlists sim test check signoff tables crossings trim-samples clean
+.PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds
 
 all: netlists
 
@@ -16,6 +16,10 @@ spice/rdac.spice: scripts/gen_rdac.py
 
 sim: netlists
 	$(PYTHON) -m wentrim.sim --code $(CODE) --corner $(CORNER)
+
+gds: netlists
+	$(PYTHON) layout/vtoi.py
+	$(PYTHON) layout/rules.py build/gds/vtoi.gds vtoi
 
 tables:
 	$(PYTHON) scripts/tables.py
@@ -31,7 +35,7 @@ signoff: netlists
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test gds signoff
 
 clean:
 	rm -rf build
