@@ -7,10 +7,10 @@ Wentrim design-review runs
 
 The runs below cover the design-review findings that ask for a recorded figure rather than a row. All are on the schematic with the kit's models. A run named signoff run is the whole run ``signoff run signoff/wentrim.toml``, and a run named signoff sim is ``signoff sim signoff/wentrim.toml BENCH --corner CORNERS``.
 
-1.1 R x C spread (B1)
----------------------
+1.1 R x C spread (B1, D1)
+-------------------------
 
-The rcspread bench measures the trim resistor at codes 0 and 127 with VR held at 0.25 V, and one timing capacitor with its reset switch and wiring by an AC run at 1 MHz. Each corner runs at its own temperature. The figures come from signoff sim rcspread at tt, slow and fast.
+The rcspread bench measures the trim resistor at codes 0 and 127 with VR held at 0.25 V, and one timing capacitor with its reset switch and wiring by an AC run at 1 MHz. Each corner runs at its own temperature. The figures come from signoff sim rcspread at tt, slow and fast on the quarter trim DAC.
 
 .. list-table::
    :header-rows: 1
@@ -23,24 +23,24 @@ The rcspread bench measures the trim resistor at codes 0 and 127 with VR held at
      - R x C code 127 (ns)
    * - tt
      - 4.629
-     - 28.895
-     - 18.978
-     - 133.76
-     - 87.85
+     - 29.182
+     - 18.529
+     - 135.08
+     - 85.77
    * - slow
      - 5.089
-     - 32.186
-     - 21.381
-     - 163.79
-     - 108.80
+     - 32.665
+     - 21.053
+     - 166.23
+     - 107.14
    * - fast
      - 4.172
-     - 25.871
-     - 16.848
-     - 107.94
-     - 70.29
+     - 26.139
+     - 16.364
+     - 109.05
+     - 68.27
 
-The R x C spread from slow to fast at one code is 1.517, and the trim range R(0) / R(127) is 1.523 at tt, 1.505 at slow and 1.536 at fast.
+The trim range R(0) / R(127) is 1.575 at tt, 1.552 at slow and 1.597 at fast, against 1.505 to 1.536 with halves. The R x C reach of the slow corner at code 127 and of the fast corner at code 0 overlap by 1.8 % (107.14 against 109.05 ns), which is the room left for the comparator and latch delays, their spread and mismatch at the two corners.
 
 1.2 Trim steps (B1, B5, R1)
 ---------------------------
