@@ -85,52 +85,74 @@ The dac bench steps the code once every 1.5 us through the V-to-I core and reads
 
 Over ten mismatch samples at tt the smallest step is 0.111 % and the largest 0.398 %, both in sample 6 and both inside the limits by a small margin.
 
-1.3 Noise (B3)
---------------
+1.3 Noise per source (B3, C3, D3)
+---------------------------------
 
-The noise bench runs .noise on charge output A at code 64, sensed by a noiseless 10 kOhm load, at tt (signoff sim noise). The comparator figure is the input-referred noise of benches/comp.sp, integrated over the comparator's own bandwidth (signoff sim comp). The charge-current noise is far above the 1.4 to 1.55 times 2qI of the jitter budget. The OTA's input noise reaches the current through the V-to-I loop, which has a unity-gain frequency of about 2.4 MHz, and flicker noise adds below 100 kHz. The jitter row stays pending with the model, and these two figures are the first inputs to it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Value
-   * - charge current
-     - 10.08 uA
-   * - current noise at 1 MHz
-     - 4.15 pA/rtHz, 5.3 times 2qI
-   * - current noise at 10 kHz
-     - 35 times 2qI
-   * - comparator input noise, tt
-     - 301 uV rms (budget 120 uV)
-
-1.4 Comparator delay (B4)
--------------------------
-
-The comp bench charges a 5 pF cap_cmim from a PMOS mirror stand-in at the slopes of codes 0, 64 and 127 and measures the delay from the crossing of VREF to the output at half supply (signoff sim comp). Each corner runs at its own temperature and supply.
+The noise bench runs .noise at tt and code 64 on charge output A, on output B and on their difference, each sensed by a noiseless 10 kOhm load (signoff sim noise at tt). The spectrum common to both outputs is (S_A + S_B - S_A-B) / 2, and each output's own spectrum is the rest. Every spectrum is weighted by the cycle-to-cycle transfer, the charge of one half period for the own parts and of one whole period for the common part, differenced over one period, and integrated from 100 Hz to 1 GHz. Each figure is that rms over two, the share of one half period in the cycle-to-cycle jitter. The reset kT/C is that of one 4.59 pF timing capacitor at the code-64 slope. Every figure below is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Source
+     - Timing noise per half period (ps)
+   * - own noise of charge output A
+     - 38.6
+   * - own noise of charge output B
+     - 38.6
+   * - part common to both outputs (OTA, V-to-I device, bias)
+     - 64.6
+   * - charge path in all (budget 80)
+     - 84.5
+   * - reset kT/C of one timing capacitor
+     - 13.6
+
+The charge current is 10.16 uA. At 1 MHz the noise of output A is 3.57 pA/rtHz, 3.9 times 2qI, of which 2.4 times 2qI is common to both outputs. The charge path misses its 80 ps budget because of the common part. A first-order filter of 150 kOhm and 2 pF on the output devices' gates brought the charge path to 66.3 ps in the same bench, but it did not settle after bias-good within the start-up time (signoff/pending).
+
+The comparator's input-referred noise is 65.4 uV at tt (signoff sim comp at tt), integrated from 1 kHz to 10 GHz at the third stage with the comparator held at its trip point, against the budget of 150 uV.
+
+1.4 Comparator delay (B4, C6)
+-----------------------------
+
+The comp bench runs three copies of the ramp cell, both comparators and the latch with the macro's wire loads, with charge currents scaled with the capacitor corner so that the ramp slopes of codes 0, 64 and 127 are the same at every corner. The delay runs from the ramp's crossing of VREF to the comparator output at half supply, and the threshold is the ramp voltage at that moment less VREF. The figures come from signoff sim comp at tt, slow and fast, and with --at temp=27 --at vdd=1.2 for the rows at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
      - Code 0 (ns)
      - Code 64 (ns)
      - Code 127 (ns)
+     - Threshold (mV)
      - Supply (uA)
-   * - tt
-     - 6.48
-     - 5.68
-     - 5.04
-     - 11.1
-   * - slow
-     - 9.43
-     - 8.12
-     - 7.11
-     - 7.6
-   * - fast
-     - 4.93
-     - 4.44
-     - 4.01
-     - 16.3
+   * - tt, 27 C, 1.2 V
+     - 5.82
+     - 5.92
+     - 5.92
+     - 11.76
+     - 11.81
+   * - slow, 27 C, 1.2 V
+     - 6.07
+     - 6.13
+     - 6.10
+     - 12.16
+     - 12.82
+   * - fast, 27 C, 1.2 V
+     - 5.66
+     - 5.81
+     - 5.81
+     - 11.55
+     - 10.90
+   * - slow, -40 C, 1.08 V
+     - 6.62
+     - 6.43
+     - 6.24
+     - 12.66
+     - 12.98
+   * - fast, 125 C, 1.32 V
+     - 4.64
+     - 5.65
+     - 6.07
+     - 11.22
+     - 11.56
 
-The bench's stand-in current falls at the slow corner (1.41 mV/ns at code 64 against 2.18 at tt), so its slow delays are longer than the macro's own. At 27 C and 1.2 V (signoff sim comp at slow and fast with --at temp=27 --at vdd=1.2) the code-64 delay is 6.84 ns at ss and 4.70 ns at ff, a difference of 2.14 ns against the 0.6 ns budget. The stand-in's slopes there are 1.72 and 2.82 mV/ns, so the figure mixes the slope change with the comparator's own, and the budget is not shown to be met.
+At 27 C and 1.2 V the code-64 delay spans 5.81 to 6.13 ns over the three processes, 0.32 ns against the 0.6 ns budget. Over ten mismatch samples at tt (signoff sim comp --samples 10) the threshold has a sigma of 0.66 mV against 1 mV, and the code-64 delay ranges from 5.50 to 6.70 ns. In the second stage, XM7 sits at the edge of saturation at slow, -40 C (Vds 0.101 V against Vdsat 0.117 V); a wider sink cost 1.4 ns of delay and was not kept.
