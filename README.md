@@ -112,7 +112,15 @@ Two parts of the circuit differ from the customer's description, because the kit
 | rppd and rsil in series | rppd and rhigh in series | rsil (+3100 ppm/K) and rppd (+170 ppm/K) have the same sign, so no series ratio cancels (SG13G2 Process Specification, sections 2.7 to 2.9) |
 | seven binary-weighted segments, each bypassed by a switch | five bypassed binary segments on TRIM[4:0], and TRIM[6:5] switching in up to three scaled copies of the string in parallel | a 7-bit series DAC with steps of 0.4 % or less spans at most 1.508, while the slow and fast corners need about 1.52 and the mismatch offsets about 1.3 % more at each end |
 
-## 7. Documents
+## 7. Layout
+
+The V-to-I core is drawn by layout/vtoi.py, a gdstk script that places the kit's PCells, made one at a time through the klayout module, and writes build/gds/vtoi.gds (`make gds`, which also runs the project's own check of LU.b and the wide-metal spacing rules in layout/rules.py). The mirror's input and output devices form a common-centroid array with dummies, the OTA input pair is in common centroid, the resistor rows of the main string and the three copies are interleaved with dummy units at the ends, and a substrate tie strip runs under every NMOS row. Each net has one planned Metal4 track, and every terminal drops straight to it.
+
+The first drawn core is 429.9 um x 362.1 um (155,676 um2). With the layout key set, outside CI, `signoff run signoff/vtoi.toml --only drc` found no DRC error and `signoff extract signoff/vtoi.toml vtoi` matched it to the schematic. The extracted wiring is 279 fF on PB, 146 fF on PC, 80 fF on VR, 70 fF on the OTA output and 40 fF on BG, above the schematic's estimates, partly because the extraction counts gate area as wiring. The core is not yet judged by sign-off (signoff/pending), and every figure of section 3 comes from the schematic.
+
+![Drawn V-to-I core](doc/vtoi_layout.png)
+
+## 8. Documents
 
 - doc/design_review.rst: findings of the design review with their fixes and covering benches.
 - doc/failures.rst: design failures met on the way, with cause and fix.
