@@ -129,7 +129,7 @@ The first cut was simulated at conditions that CI does not use, and its mismatch
    * - C1
      - Fifteen mismatch draws at tt and code 64 spread the frequency by 3.1 % sigma. Each comparator's threshold had about 8 mV sigma, set by its 1 um x 0.5 um NMOS loads and second stage behind a first-stage gain of 1.5, and the OTA offset about 3.5 mV, while the corners trim with 0.06 and 0.12 % to spare.
      - serious
-     - Offset budget of the architecture (section 4.6). The OTA input pair is 80 um x 2 um with 6 um x 16 um sinks, the mirror input device 200 um x 2 um, and the comparator has a 40 um x 1 um input pair with resistor-set gain and long common-mode loads. The trim range is widened (C5, D1).
+     - Offset budget of the architecture (section 4.6). The OTA input pair is 80 um x 2 um with 6 um x 16 um sinks, the mirror input device 200 um x 2 um, and the comparator has an input pair of seven and nine 6 um x 1 um fingers, a resistor-set first-stage gain of 5.2 and 8 um x 16 um common-mode loads. The trim range is widened (C5, D1).
      - own rows freq_spread_mismatch, vtoi_offset, vtoi_mirror_error, vtoi_bg_share and comp_threshold at tt, 10 samples; trim with 10 samples at slow and fast (recorded)
    * - C2
      - The step from code 63 to 64 is 0.51 to 0.58 % at 125 C and 1.08 V, because it carries the summed on-resistance of all six main switches.
@@ -139,7 +139,7 @@ The first cut was simulated at conditions that CI does not use, and its mismatch
    * - C3
      - The jitter estimate is 0.13 % cycle-to-cycle. The comparator's 301 uV gives about 0.107 %, and the charge path about 0.076 %, 70 % of it common to both outputs.
      - serious
-     - Jitter budget of the architecture (section 4.5). The comparator is redesigned for 150 uV, and the charge path is held to 80 ps for each half period.
+     - Jitter budget of the architecture (section 4.5). The redesigned comparator gives 65 uV at tt. The charge path still gives 84.5 ps against 80 ps, because a filter on the mirror gates did not yet settle inside the start-up time (signoff/pending).
      - own rows comp_noise and charge_path_noise at tt; noise per source recorded
    * - C4
      - The bias-good copy, one 4 um finger beside XMN's four 10 um fingers, takes 5.05 % of I_R at -40 C and 6.32 % at 125 C, about -80 ppm/K on the frequency.
