@@ -51,3 +51,8 @@ The third stage trips a fixed current step before the second stage's balance, an
 -----------------------------------------------
 
 The .noise copy of the comparator is held near its trip point by a slow bench loop. With a loop gain of 0.02 the third stage settled about 50 times the comparator's static offset away from VDD/2, at 1.14 V, where the small-signal gain to it is 11 instead of 372, so the input-referred noise read 215 uV instead of 65 uV. The loop gain is now 1, which leaves the third stage within 15 mV of VDD/2. The loop's corner is far below 1 kHz, so it does not shape the noise band.
+
+1.10 Slow corner out of trim range after the mirror resize
+----------------------------------------------------------
+
+The mirror was resized for matching with twenty input fingers and nineteen in each output, so that the three devices share one common-centroid array. Each charge current became 0.95 of I_R, and every frequency fell by about 5 %. The trim search at 27 C and 1.2 V then ended at code 127 with -3.17 % at slow, and at -2.90 to -4.37 % in all nine finished mismatch samples there, while the fast corner trimmed at code 18 (signoff sim trim at slow and fast with ten samples). The timing capacitors are now 4.38 pF (53.96 um square) in place of 4.59 pF, which moves every frequency up by about 4.2 % and centres the slow and fast corners in the trim range.
