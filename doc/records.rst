@@ -156,3 +156,101 @@ The comp bench runs three copies of the ramp cell, both comparators and the latc
      - 11.56
 
 At 27 C and 1.2 V the code-64 delay spans 5.81 to 6.13 ns over the three processes, 0.32 ns against the 0.6 ns budget. Over ten mismatch samples at tt (signoff sim comp --samples 10) the threshold has a sigma of 0.66 mV against 1 mV, and the code-64 delay ranges from 5.50 to 6.70 ns. In the second stage, XM7 sits at the edge of saturation at slow, -40 C (Vds 0.101 V against Vdsat 0.117 V); a wider sink cost 1.4 ns of delay and was not kept.
+
+1.5 Crossings
+-------------
+
+The dac, loop, headroom, startup, comp and latch benches ran once at the crossings of records/crossings.toml (signoff sim records/crossings.toml with each bench and --corner set to the seven crossings), outside CI, before the timing capacitors were re-centred (failure 1.10 of the design failures). The dac, loop and latch benches do not contain those capacitors. Each crossing runs at its own supply and temperature, listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - Passives
+     - Supply (V)
+     - Temperature (C)
+   * - ff_hot_low
+     - ff
+     - bcs
+     - 1.08
+     - 125
+   * - ss_bcs
+     - ss
+     - bcs
+     - 1.08
+     - -40
+   * - ff_wcs
+     - ff
+     - wcs
+     - 1.32
+     - 125
+   * - sf_cold, sf_hot
+     - sf
+     - typ
+     - 1.08
+     - -40, 125
+   * - fs_cold, fs_hot
+     - fs
+     - typ
+     - 1.08
+     - -40, 125
+
+The figures are given in the table below. The steps are those of the dac bench, the phase margin is that of the loop bench at codes 0 and 127, the first edge that of the startup bench, and the saturation margin the least one of the headroom bench over codes 0 and 127.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Steps (%)
+     - Phase margin (deg)
+     - First edge (us)
+     - Saturation margin (mV)
+     - Comparator delay, code 64 (ns)
+   * - ff_hot_low
+     - 0.317 to 0.395
+     - 57.7, 50.2
+     - 0.59
+     - -138.2 (XMCASPL)
+     - 5.03
+   * - ss_bcs
+     - 0.300 to 0.377
+     - 58.3, 53.9
+     - 0.90
+     - 53.4 (XMN)
+     - 6.42
+   * - ff_wcs
+     - 0.296 to 0.390
+     - 63.0, 55.7
+     - 0.61
+     - -139.1 (XMCASPL)
+     - 6.39
+   * - sf_cold
+     - 0.302 to 0.373
+     - 60.8, 56.4
+     - 0.86
+     - 40.3 (XM2 of the mirror)
+     - 6.19
+   * - sf_hot
+     - 0.309 to 0.388
+     - 62.9, 55.8
+     - 0.85
+     - -126.7 (XMCASPL)
+     - 5.16
+   * - fs_cold
+     - 0.303 to 0.374
+     - 61.0, 56.7
+     - 0.79
+     - 67.4 (XM1 of the mirror)
+     - 6.18
+   * - fs_hot
+     - not finished
+     - 63.2, 57.2
+     - not finished
+     - -58.7 at code 0 (XMCASPL), code 127 not finished
+     - 5.42
+
+The latch bench met every check at every crossing (0 errors of 123, no overlap of the reset releases). At 27 C and 1.2 V the comparator's code-64 delay spans 5.81 to 5.98 ns over the seven crossings, its noise is 55 to 111 uV and its supply current 10.9 to 13.3 uA at the crossings' own conditions.
+
+Three results miss. At 125 C the OTA's left PMOS cascode XMCASPL leaves saturation at every crossing, because its gate is the mirror's cascode bias PC, which the large, low-density mirror cascodes set too close to the OTA mirror node when hot. At sf and -40 C the mirror cascode XM2 keeps only 40.3 mV at code 127. At fs and 125 C the startup run and the dac run did not finish in about 14 minutes, and they were stopped. All three stand in signoff/pending. The saturation row of the specification is judged at the slow corner, where the margin is 66.5 mV (signoff sim headroom at slow).
+
