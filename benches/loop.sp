@@ -32,10 +32,7 @@ VINJ  inj 0 dc 0 ac 1
 
 * The operating point starts near the running state, because at slow the
 * solver's fallback transient settles in the self-biased state with no
-* current; the startup and powerup benches judge start-up. The 1 TOhm
-* shunts (1 pA at 1 V) keep the nodes between open trim switches from
-* making the matrix singular once the start is given.
-.option rshunt=1e12
+* current; the startup and powerup benches judge start-up.
 .nodeset v(vr)=0.25 v(fb)=0.25
 
 .control

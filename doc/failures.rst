@@ -56,3 +56,8 @@ The .noise copy of the comparator is held near its trip point by a slow bench lo
 ----------------------------------------------------------
 
 The mirror was resized for matching with twenty input fingers and nineteen in each output, so that the three devices share one common-centroid array. Each charge current became 0.95 of I_R, and every frequency fell by about 5 %. The trim search at 27 C and 1.2 V then ended at code 127 with -3.17 % at slow, and at -2.90 to -4.37 % in all nine finished mismatch samples there, while the fast corner trimmed at code 18 (signoff sim trim at slow and fast with ten samples). The timing capacitors are now 4.38 pF (53.96 um square) in place of 4.59 pF, which moves every frequency up by about 4.2 % and centres the slow and fast corners in the trim range.
+
+1.11 Operating point stalled with the copies of the trim DAC switched in
+-------------------------------------------------------------------------
+
+With the quarter trim DAC, a whole-circuit run at tt and code 96 spent more than ten minutes in gmin stepping before its transient, after ngspice reported a singular matrix at nodes inside the fixed part of copy B. The loop bench at slow failed the same way and fell back to a transient operating point in the state with no current, so it measured no loop gain. Every run of the sign-off configurations now adds a 1 TOhm shunt from each node to ground (rshunt, 1 pA at 1 V), and the same run then takes 15 s. The loop bench also starts its operating point with VR and the feedback input at 0.25 V.
