@@ -69,8 +69,8 @@ let own_b_ps = sqrt(var_b[last])/2*1e12
 let common_ps = sqrt(var_c[last])/2*1e12
 let charge_path_ps = sqrt(var_a[last] + var_b[last] + var_c[last])/2*1e12
 
-* reset kT/C of the ramp cell's 4.59 pF timing capacitor at the code-64 slope
-let cramp = 4.59p
+* reset kT/C of the ramp cell's 4.36 pF timing capacitor at the code-64 slope
+let cramp = 4.36p
 let slope = $charge/cramp
 let ktc_ps = sqrt(1.380649e-23*(273.15 + $temp)/cramp)/slope*1e12
 

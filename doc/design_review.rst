@@ -29,7 +29,7 @@ The plan was read against the specification by reviewers with no part in it, and
    * - B3
      - At 1 pF and 2 uA the mirror noise alone gives 0.13 % cycle-to-cycle jitter.
      - serious
-     - C x VREF of 1.2 pC (4.6 pF and 0.35 pF of parasitics at 0.25 V), comparator noise budget 0.15 mV since the review of the first cut (C3 in section 2).
+     - C x VREF of about 1.2 pC (4.36 pF and the parasitics of the ramp node at 0.25 V), comparator noise budget 0.15 mV since the review of the first cut (C3 in section 2).
      - own row comp_noise; the model's jitter row is pending with the model
    * - B4
      - A 2 ns comparator delay is out of reach at a 2 mV/ns ramp.

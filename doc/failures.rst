@@ -55,7 +55,7 @@ The .noise copy of the comparator is held near its trip point by a slow bench lo
 1.10 Slow corner out of trim range after the mirror resize
 ----------------------------------------------------------
 
-The mirror was resized for matching with twenty input fingers and nineteen in each output, so that the three devices share one common-centroid array. Each charge current became 0.95 of I_R, and every frequency fell by about 5 %. The trim search at 27 C and 1.2 V then ended at code 127 with -3.17 % at slow, and at -2.90 to -4.37 % in all nine finished mismatch samples there, while the fast corner trimmed at code 18 (signoff sim trim at slow and fast with ten samples). The timing capacitors are now 4.38 pF (53.96 um square) in place of 4.59 pF, which moves every frequency up by about 4.2 % and centres the slow and fast corners in the trim range.
+The mirror was resized for matching with twenty input fingers and nineteen in each output, so that the three devices share one common-centroid array. Each charge current became 0.95 of I_R, and every frequency fell by about 5 %. The trim search at 27 C and 1.2 V then ended at code 127 with -3.17 % at slow, and at -2.90 to -4.37 % in all nine finished mismatch samples there, while the fast corner trimmed at code 18 (signoff sim trim at slow and fast with ten samples). The timing capacitors are now 4.36 pF (53.83 um square) in place of 4.59 pF, which moves every frequency up by about 4.6 %. At 27 C and 1.2 V the trim search then ends at code 124 (+0.12 %) at slow, code 66 (-0.01 %) at tt and code 4 (+0.12 %) at fast (signoff sim trim at tt, slow and fast), so each end keeps three or four codes, about 1 %.
 
 1.11 Operating point stalled with the copies of the trim DAC switched in
 -------------------------------------------------------------------------

@@ -10,7 +10,7 @@ The runs below cover the design-review findings that ask for a recorded figure r
 1.1 R x C spread (B1, D1)
 -------------------------
 
-The rcspread bench measures the trim resistor at codes 0 and 127 with VR held at 0.25 V, and one timing capacitor with its reset switch and wiring by an AC run at 1 MHz. Each corner runs at its own temperature. The figures come from signoff sim rcspread at tt, slow and fast on the quarter trim DAC.
+The rcspread bench measures the trim resistor at codes 0 and 127 with VR held at 0.25 V, and one timing capacitor with its reset switch and wiring by an AC run at 1 MHz. Each corner runs at its own temperature. The figures come from signoff sim rcspread at tt, slow and fast, with the quarter trim DAC and the 4.36 pF timing capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -22,25 +22,25 @@ The rcspread bench measures the trim resistor at codes 0 and 127 with VR held at
      - R x C code 0 (ns)
      - R x C code 127 (ns)
    * - tt
-     - 4.629
+     - 4.395
      - 29.182
      - 18.529
-     - 135.08
-     - 85.77
+     - 128.25
+     - 81.43
    * - slow
-     - 5.089
+     - 4.831
      - 32.665
      - 21.053
-     - 166.23
-     - 107.14
+     - 157.82
+     - 101.71
    * - fast
-     - 4.172
+     - 3.961
      - 26.139
      - 16.364
-     - 109.05
-     - 68.27
+     - 103.54
+     - 64.82
 
-The trim range R(0) / R(127) is 1.575 at tt, 1.552 at slow and 1.597 at fast, against 1.505 to 1.536 with halves. The R x C reach of the slow corner at code 127 and of the fast corner at code 0 overlap by 1.8 % (107.14 against 109.05 ns), which is the room left for the comparator and latch delays, their spread and mismatch at the two corners.
+The trim range R(0) / R(127) is 1.575 at tt, 1.552 at slow and 1.597 at fast, against 1.505 to 1.536 with halves. The R x C reach of the slow corner at code 127 and of the fast corner at code 0 overlap by 1.8 % (101.71 against 103.54 ns), which is the room left for the comparator and latch delays, their spread and mismatch at the two corners. The capacitor is 4.36 pF, set so that the trim search at 27 C and 1.2 V ends three codes from the top at slow (code 124, +0.12 %) and four from the bottom at fast (code 4, +0.12 %), with code 66 (-0.01 %) at tt (signoff sim trim at tt, slow and fast).
 
 1.2 Trim steps (B1, B5, R1)
 ---------------------------
@@ -88,7 +88,7 @@ Over ten mismatch samples at tt the smallest step is 0.111 % and the largest 0.3
 1.3 Noise per source (B3, C3, D3)
 ---------------------------------
 
-The noise bench runs .noise at tt and code 64 on charge output A, on output B and on their difference, each sensed by a noiseless 10 kOhm load (signoff sim noise at tt). The spectrum common to both outputs is (S_A + S_B - S_A-B) / 2, and each output's own spectrum is the rest. Every spectrum is weighted by the cycle-to-cycle transfer, the charge of one half period for the own parts and of one whole period for the common part, differenced over one period, and integrated from 100 Hz to 1 GHz. Each figure is that rms over two, the share of one half period in the cycle-to-cycle jitter. The reset kT/C is that of one 4.59 pF timing capacitor at the code-64 slope. Every figure below is an estimate from .noise, because ngspice has no periodic noise analysis.
+The noise bench runs .noise at tt and code 64 on charge output A, on output B and on their difference, each sensed by a noiseless 10 kOhm load (signoff sim noise at tt). The spectrum common to both outputs is (S_A + S_B - S_A-B) / 2, and each output's own spectrum is the rest. Every spectrum is weighted by the cycle-to-cycle transfer, the charge of one half period for the own parts and of one whole period for the common part, differenced over one period, and integrated from 100 Hz to 1 GHz. Each figure is that rms over two, the share of one half period in the cycle-to-cycle jitter. The reset kT/C is that of one 4.36 pF timing capacitor at the code-64 slope. Every figure below is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1

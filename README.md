@@ -4,7 +4,7 @@ Wentrim is a trimmed 4 MHz RC relaxation oscillator, a hard macro on IHP SG13G2 
 
 ## 1. Design
 
-A folded-cascode OTA with a PMOS input forces the bench reference VREF (0.25 V) across a temperature-cancelled composite resistor through the NMOS device XMN, so I_R = VREF / R(code). A self-biased low-voltage cascode PMOS mirror copies I_R onto two 4.59 pF cap_cmim timing capacitors. Each capacitor ramps from 0 V until its three-stage comparator sees it cross VREF, and a reset-dominant latch then resets it and releases the other one. VREF cancels, so each half period is R x C plus the comparator and latch delay.
+A folded-cascode OTA with a PMOS input forces the bench reference VREF (0.25 V) across a temperature-cancelled composite resistor through the NMOS device XMN, so I_R = VREF / R(code). A self-biased low-voltage cascode PMOS mirror copies 0.95 I_R onto two 4.36 pF cap_cmim timing capacitors. Each capacitor ramps from 0 V until its three-stage comparator sees it cross VREF, and a reset-dominant latch then resets it and releases the other one. VREF cancels, so each half period is R x C plus the comparator and latch delay.
 
 ```
  VREF --+--[Cdec 2 pF]          +---------------+---------------+
