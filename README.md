@@ -50,32 +50,33 @@ The macro pins are listed in the table below. The subcircuit is `wentrim VDD VSS
 
 ## 3. Results
 
-The table below gives each row of the specification from one whole run of `signoff run signoff/wentrim.toml` by .ci/run on a clean clone, on the schematic with the kit's models, before the first landing. The three corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 125 C, bcs). Trim rows run at 27 C and 1.2 V at each process corner, and mismatch rows take ten fixed-seed samples at tt. Worst is the value nearest its limit, with the corner where it falls.
+The table below gives each row of the specification from one whole run of `signoff run signoff/wentrim.toml` by .ci/run on a clean clone of main (the run of 2026-12-25 that started at 21:31 UTC), on the schematic with the kit's models. The three corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 125 C, bcs). Trim rows run at 27 C and 1.2 V at each process corner, and mismatch rows take ten fixed-seed samples at tt. Worst is the value nearest its limit, with the corner where it falls.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| freq_trimmed | within 0.5 % | -0.039 % (code 66) | tt | met |
-| duty_cycle | 45 to 55 % | 49.87 % | slow | met |
-| trim_reach | within 0.5 % | -0.124 % (code 0; slow at code 127, +0.061 %) | fast | met |
-| trim_reach_mismatch | within 0.5 % | -0.141 % | tt, sample 6 | met |
-| step_min | 0.1 % or more | 0.242 % | tt | met |
-| step_max | 0.4 % or less | 0.379 % | fast | met |
-| step_min_mismatch | 0.1 % or more | 0.111 % | tt, sample 6 | met |
-| step_max_mismatch | 0.4 % or less | 0.398 % | tt, sample 6 | met |
-| drift | within 3 % | -1.69 % | fast, 1.08 V, 125 C | met |
-| drift_temp_stretch (stretch) | within 1.5 % | -0.76 % | tt | met |
-| saturation | 50 mV or more | 56.4 mV (XM1 at code 0; 87.5 mV, XMN at code 127) | slow | met |
-| first_edge | 2 us or less | 0.84 us | slow | met |
-| powerup | 2 us or less | 0.08 us | tt | met |
-| loop_stability | 45 deg or more | 79.6 deg | fast | met |
-| supply_current | 80 uA or less | 58.4 uA | tt | met |
+| freq_trimmed | within 0.5 % | -0.009 % (code 66) | tt | met |
+| duty_cycle | 45 to 55 % | 52.64 % | fast | met |
+| trim_reach | within 0.5 % | +0.124 % (code 124; fast at code 4, +0.117 %) | slow | met |
+| trim_reach_mismatch | within 0.5 % | +0.149 % | tt, sample 7 | met |
+| step_min | 0.1 % or more | 0.305 % | slow | met |
+| step_max | 0.4 % or less | 0.3993 % | fast | met |
+| step_min_mismatch | 0.1 % or more | 0.262 % | tt, sample 8 | met |
+| step_max_mismatch | 0.4 % or less | 0.381 % | tt, sample 6 | met |
+| drift | within 3 % | -2.16 % | slow | met |
+| drift_temp_stretch (stretch) | within 1.5 % | -0.32 % | tt | met |
+| saturation | 50 mV or more | 66.5 mV (XM1 at code 0; 69.8 mV, XMN at code 127) | slow | met |
+| first_edge | 2 us or less | 1.03 us | slow | met |
+| powerup | 2 us or less | 0.25 us | tt | met |
+| loop_stability | 45 deg or more | 48.9 deg (code 127) | fast | met |
+| supply_current | 80 uA or less | 64.5 uA | tt | met |
 | jitter | 0.1 % or less | not built | | pending |
 | model_agreement | within 1 % | not built | | pending |
 | logic_bench, logic_reset | 0 | not built | | pending |
 | flow_slack_slow, flow_slack_fast, flow_violations | 0 or more, 0 | not built | | pending |
-| core_area (reported) | | no layout yet | | |
+| core_area (reported) | | core drawn, not judged yet | | |
+| step_max_extracted (drawn core) | 0.4 % or less | 0.3993 % on the schematic | fast | pending |
 
-Every figure above comes from the schematic. The specification sets freq_trimmed and the stretch row on the extracted core, which is not drawn yet. The project's own mode-case rows are in signoff/wentrim.toml. Two of them miss: a reference that ramps in within 1 us gives periods 81 % long at fast, and a reference lost while running gives periods up to 94 % short for about 150 ns before the latch stops the clock. Both stand in signoff/pending with their causes. doc/records.rst keeps the design-review runs (R x C spread, steps, noise, comparator delay).
+Every figure above comes from the schematic. The specification sets freq_trimmed and the stretch row on the extracted core, which is drawn (section 7) but not yet judged. The project's own rows are in signoff/wentrim.toml. Among them the frequency spreads by 0.597 % sigma over ten mismatch samples at code 66 (limit 0.6 %), the comparator's threshold by 0.66 mV, the OTA offset by 0.57 mV and the mirror error by 0.16 %. Five own rows miss and stand in signoff/pending with their causes: the comparator delay (6.15 ns at tt against 6 ns, and 6.35 ns at slow against the window of 5.7 to 6.3 ns), the charge-path noise (84.5 ps against 80 ps), a reference that ramps in within 1 us (periods 35 % long at fast), and a reference lost while running (periods up to 92 % short before the latch stops the clock). doc/records.rst keeps the design-review runs (R x C spread, steps, noise, comparator delay, crossings and the trim search with mismatch at slow and fast).
 
 ## 4. Use
 
@@ -90,15 +91,16 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 
 ## 5. Simulation time
 
-One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine (`make sim`, ngspice with one thread). An earlier whole sign-off run took 131 CPU minutes, which signoff spread over 8 cores in 20 minutes (time of `signoff run` on an earlier state of the project, whose bench set may have differed). A `.ci/run` on a clean clone of main (the run of 2026-12-25 that started at 12:28 UTC, with the figures of the results table) took 36 minutes on 8 cores, 2203 s of it in the spec check of `signoff run`, which is over the aim of 30 minutes; the CPU minutes of that run were not measured. The table below lists the transients of one run.
+One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine (`make sim`, ngspice with one thread). A `.ci/run` on a clean clone of main (the run of 2026-12-25 that started at 21:31 UTC, with the figures of the results table) took 58 minutes on 8 cores, 3323 s of it in the spec check of `signoff run`, while a two-core trim run with mismatch samples shared the machine. That is far over the aim of 30 minutes, and the CPU minutes of the run were not measured. The table below lists the transients of one run.
 
 | Bench | Transients | Of about |
 |---|---|---|
 | trim | 3 corners and 10 samples at tt, 8 or 9 codes each | 2.8 us |
 | drift | 3 corners, a trim of 8 or 9 codes and 9 points each | 2.8 us |
-| dac | 3 corners and 10 samples, one stepped run each | 192 us of the core alone |
+| dac | 3 corners, 10 samples and 12 supply and temperature points, one stepped run each | 192 us of the core alone |
+| comp | 3 corners, 3 processes at 27 C and 1.2 V, and 10 samples | 0.56 us of three ramp cores |
 | modes | 3 corners, 11 runs each | 2.5 to 12.5 us |
-| osc, supply, startup, headroom | 3 corners each (headroom at slow, two codes) | 2.2 to 3.6 us |
+| osc, supply, startup, headroom | 3 corners each, osc also 10 samples (headroom at slow, two codes) | 2.2 to 3.6 us |
 | powerup | 3 corners | 12.5 us |
 
 A run that stops early or prints an ngspice error fails its check. The oscillator rig sets trtol=1, because with the default about one whole-circuit transient in four stopped on a too-small timestep (doc/failures.rst, section 1.5).
