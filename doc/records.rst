@@ -42,10 +42,10 @@ The rcspread bench measures the trim resistor at codes 0 and 127 with VR held at
 
 The trim range R(0) / R(127) is 1.575 at tt, 1.552 at slow and 1.597 at fast, against 1.505 to 1.536 with halves. The R x C reach of the slow corner at code 127 and of the fast corner at code 0 overlap by 1.8 % (101.71 against 103.54 ns), which is the room left for the comparator and latch delays, their spread and mismatch at the two corners. The capacitor is 4.36 pF, set so that the trim search at 27 C and 1.2 V ends three codes from the top at slow (code 124, +0.12 %) and four from the bottom at fast (code 4, +0.12 %), with code 66 (-0.01 %) at tt (signoff sim trim at tt, slow and fast).
 
-1.2 Trim steps (B1, B5, R1)
----------------------------
+1.2 Trim steps (B1, B5, C2, C5, R1)
+-----------------------------------
 
-The dac bench steps the code once every 1.5 us through the V-to-I core and reads the charge current at the end of each step. The steps around the copy switch-over and at the top of the range are listed below, in percent, from signoff run.
+The dac bench steps the code once every 1.5 us through the V-to-I core and reads the charge current at the end of each step. The steps where a copy switches in (codes 31 to 32, 63 to 64 and 95 to 96) and the extremes are listed below, in percent, from the clean-clone run of .ci/run that started at 21:31 UTC on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -54,41 +54,33 @@ The dac bench steps the code once every 1.5 us through the V-to-I core and reads
      - tt
      - slow
      - fast
-   * - 62 to 63
-     - 0.369
-     - 0.358
-     - 0.379
+   * - 31 to 32
+     - 0.308
+     - 0.305
+     - 0.317
    * - 63 to 64
-     - 0.242
-     - 0.347
-     - 0.339
-   * - 64 to 65
-     - 0.296
-     - 0.287
-     - 0.303
-   * - 119 to 120
-     - 0.352
-     - 0.339
-     - 0.363
-   * - 126 to 127
-     - 0.364
-     - 0.351
-     - 0.378
+     - 0.310
+     - 0.309
+     - 0.317
+   * - 95 to 96
+     - 0.309
+     - 0.306
+     - 0.317
    * - smallest
-     - 0.242
-     - 0.243
-     - 0.303
+     - 0.308
+     - 0.305
+     - 0.317
    * - largest
-     - 0.369
-     - 0.358
-     - 0.379
+     - 0.380
+     - 0.368
+     - 0.399
 
-Over ten mismatch samples at tt the smallest step is 0.111 % and the largest 0.398 %, both in sample 6 and both inside the limits by a small margin.
+Over -40 and 125 C and 1.08 and 1.32 V at each corner (own rows step_max_supply_temp and step_min_supply_temp, twelve runs) the steps stay within 0.303 and 0.399 %. Over ten mismatch samples at tt the smallest step is 0.262 % (sample 8) and the largest 0.381 % (sample 6), so the margins to the limits are 0.16 and 0.019 %. The largest nominal step, 0.399 % at fast near code 126, leaves under 0.001 % to its limit.
 
 1.3 Noise per source (B3, C3, D3)
 ---------------------------------
 
-The noise bench runs .noise at tt and code 64 on charge output A, on output B and on their difference, each sensed by a noiseless 10 kOhm load (signoff sim noise at tt). The spectrum common to both outputs is (S_A + S_B - S_A-B) / 2, and each output's own spectrum is the rest. Every spectrum is weighted by the cycle-to-cycle transfer, the charge of one half period for the own parts and of one whole period for the common part, differenced over one period, and integrated from 100 Hz to 1 GHz. Each figure is that rms over two, the share of one half period in the cycle-to-cycle jitter. The reset kT/C is that of one 4.36 pF timing capacitor at the code-64 slope. Every figure below is an estimate from .noise, because ngspice has no periodic noise analysis.
+The noise bench runs .noise at tt and code 64 on charge output A, on output B and on their difference, each sensed by a noiseless 10 kOhm load (the clean-clone run of 21:31 UTC). The spectrum common to both outputs is (S_A + S_B - S_A-B) / 2, and each output's own spectrum is the rest. Every spectrum is weighted by the cycle-to-cycle transfer, the charge of one half period for the own parts and of one whole period for the common part, differenced over one period, and integrated from 100 Hz to 1 GHz. Each figure is that rms over two, the share of one half period in the cycle-to-cycle jitter. The reset kT/C is that of one 4.36 pF timing capacitor at the code-64 slope. Every figure below is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +96,7 @@ The noise bench runs .noise at tt and code 64 on charge output A, on output B an
    * - charge path in all (budget 80)
      - 84.5
    * - reset kT/C of one timing capacitor
-     - 13.6
+     - 13.2
 
 The charge current is 10.16 uA. At 1 MHz the noise of output A is 3.57 pA/rtHz, 3.9 times 2qI, of which 2.4 times 2qI is common to both outputs. The charge path misses its 80 ps budget because of the common part. A first-order filter of 150 kOhm and 2 pF on the output devices' gates brought the charge path to 66.3 ps in the same bench, but it did not settle after bias-good within the start-up time (signoff/pending).
 
@@ -253,4 +245,51 @@ The figures are given in the table below. The steps are those of the dac bench, 
 The latch bench met every check at every crossing (0 errors of 123, no overlap of the reset releases). At 27 C and 1.2 V the comparator's code-64 delay spans 5.81 to 5.98 ns over the seven crossings, its noise is 55 to 111 uV and its supply current 10.9 to 13.3 uA at the crossings' own conditions.
 
 Three results miss. At 125 C the OTA's left PMOS cascode XMCASPL leaves saturation at every crossing, because its gate is the mirror's cascode bias PC, which the large, low-density mirror cascodes set too close to the OTA mirror node when hot. At sf and -40 C the mirror cascode XM2 keeps only 40.3 mV at code 127. At fs and 125 C the startup run and the dac run did not finish in about 14 minutes, and they were stopped. All three stand in signoff/pending. The saturation row of the specification is judged at the slow corner, where the margin is 66.5 mV (signoff sim headroom at slow).
+
+1.6 Trim search with mismatch at slow and fast (C1, D1)
+-------------------------------------------------------
+
+The trim search ran with ten fixed-seed mismatch samples at the slow and fast processes, at 27 C and 1.2 V, outside CI (make trim-samples, that is signoff sim trim at slow and fast with --samples 10), on the final design with 4.36 pF timing capacitors. The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Slow code
+     - Slow error (%)
+   * - nominal
+     - 124
+     - +0.124
+   * - sample 1
+     - 123
+     - +0.072
+   * - sample 2
+     - 127
+     - -0.128
+   * - sample 3
+     - 124
+     - +0.127
+   * - sample 4
+     - 125
+     - -0.055
+   * - sample 5
+     - 125
+     - -0.069
+   * - sample 6
+     - 123
+     - -0.093
+   * - sample 7
+     - 127
+     - +0.070
+   * - sample 8
+     - 126
+     - +0.017
+   * - sample 9
+     - 123
+     - -0.117
+   * - sample 10
+     - 122
+     - -0.089
+
+Every slow sample trims within 0.13 %, two of them at code 127. The nominal fast corner trims at code 4 (+0.117 %). The fast samples had not finished when this record was written, so they stand in signoff/pending.
 
