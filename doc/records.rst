@@ -257,39 +257,63 @@ The trim search ran with ten fixed-seed mismatch samples at the slow and fast pr
    * - Run
      - Slow code
      - Slow error (%)
+     - Fast code
+     - Fast error (%)
    * - nominal
      - 124
      - +0.124
+     - 4
+     - +0.117
    * - sample 1
      - 123
      - +0.072
+     - 3
+     - +0.133
    * - sample 2
      - 127
      - -0.128
+     - 8
+     - -0.052
    * - sample 3
      - 124
      - +0.127
+     - 3
+     - -0.139
    * - sample 4
      - 125
      - -0.055
+     - 5
+     - -0.147
    * - sample 5
      - 125
      - -0.069
+     - 5
+     - -0.148
    * - sample 6
      - 123
      - -0.093
+     - 3
+     - +0.095
    * - sample 7
      - 127
      - +0.070
+     - 7
+     - -0.050
    * - sample 8
      - 126
      - +0.017
+     - 6
+     - +0.026
    * - sample 9
      - 123
      - -0.117
+     - 4
+     - +0.121
    * - sample 10
      - 122
      - -0.089
+     - 2
+     - +0.004
 
-Every slow sample trims within 0.13 %, two of them at code 127. The nominal fast corner trims at code 4 (+0.117 %). The fast samples had not finished when this record was written, so they stand in signoff/pending.
+Every slow sample trims within 0.13 %, two of them at code 127. At fast the 10 finished samples trim within 0.15 % at codes 2 to 8.
 
