@@ -34,7 +34,7 @@ The plan was read against the specification by reviewers with no part in it, and
    * - B4
      - A 2 ns comparator delay is out of reach at a 2 mV/ns ramp.
      - serious
-     - Delay budget 6 ns, ss to ff spread 0.6 ns at 27 C. The comparator leads by a fixed input offset from its pair's width ratio (C6 in section 2).
+     - Delay budget 6 ns, ss to ff spread 0.6 ns at 27 C. The comparator trips early by a fixed input offset from its pair's width ratio (C6 in section 2).
      - own rows comp_delay and comp_delay_spread, comp bench at the slopes of codes 0, 64 and 127
    * - B5
      - The largest step passes 0.4 % at fast, 125 C, and small rppd units break carry steps.

@@ -45,7 +45,7 @@ The comparator's second and third stages run at 2 uA, so each femtofarad on thei
 1.8 Comparator fired ahead of the crossing at ff, 125 C
 -------------------------------------------------------
 
-The third stage trips a fixed current step before the second stage's balance, and that step reaches the input divided by the gain of the first two stages. The second stage's load was rhigh (-2300 ppm/K), so its gain fell from 1.36 at tt to 0.58 at ff and 125 C, and the early trip grew from 7.6 to 32 mV. That is more than the comparator's lag times the ramp slope, so at the slope of code 0 the output switched before the ramp reached VREF. The load is now rppd, which tracks the first-stage gain resistors, the third-stage step is smaller, and the lead that offsets the delay comes from the input pair's width ratio of 9 to 7, which does not depend on the gain behind it. The code-0 delay at ff, 125 C and 1.32 V is 4.64 ns (signoff sim comp at fast).
+The third stage trips a fixed current step before the second stage's balance, and that step reaches the input divided by the gain of the first two stages. The second stage's load was rhigh (-2300 ppm/K), so its gain fell from 1.36 at tt to 0.58 at ff and 125 C, and the early trip grew from 7.6 to 32 mV. That is more than the comparator's lag times the ramp slope, so at the slope of code 0 the output switched before the ramp reached VREF. The load is now rppd, which tracks the first-stage gain resistors, the third-stage step is smaller, and the early trip that offsets the delay comes from the input pair's width ratio of 9 to 7, which does not depend on the gain behind it. The code-0 delay at ff, 125 C and 1.32 V is 4.64 ns (signoff sim comp at fast).
 
 1.9 Noise bench held the comparator off balance
 -----------------------------------------------

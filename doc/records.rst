@@ -147,7 +147,7 @@ The comp bench runs three copies of the ramp cell, both comparators and the latc
      - 11.22
      - 11.56
 
-At 27 C and 1.2 V the code-64 delay spans 5.81 to 6.13 ns over the three processes, 0.32 ns against the 0.6 ns budget. Over ten mismatch samples at tt (signoff sim comp --samples 10) the threshold has a sigma of 0.66 mV against 1 mV, and the code-64 delay ranges from 5.50 to 6.70 ns. These figures were taken with 4.59 pF timing capacitors. With the 4.36 pF capacitors the bench's charge current, which assumes 4.7 pF on the ramp node, raises the code-64 slope from about 1.98 to 2.08 mV/ns, and because the comparator leads by a fixed 8 mV its delay grows with the slope. The clean-clone run of 21:31 UTC gives 6.15 ns at tt and 6.04 to 6.35 ns over the three processes at 27 C and 1.2 V, which miss the own rows and stand in signoff/pending. In the second stage, XM7 sits at the edge of saturation at slow, -40 C (Vds 0.101 V against Vdsat 0.117 V); a wider sink cost 1.4 ns of delay and was not kept.
+At 27 C and 1.2 V the code-64 delay spans 5.81 to 6.13 ns over the three processes, 0.32 ns against the 0.6 ns budget. Over ten mismatch samples at tt (signoff sim comp --samples 10) the threshold has a sigma of 0.66 mV against 1 mV, and the code-64 delay ranges from 5.50 to 6.70 ns. These figures were taken with 4.59 pF timing capacitors. With the 4.36 pF capacitors the bench's charge current, which assumes 4.7 pF on the ramp node, raises the code-64 slope from about 1.98 to 2.08 mV/ns, and because the comparator trips a fixed 8 mV early its delay grows with the slope. The clean-clone run of 21:31 UTC gives 6.15 ns at tt and 6.04 to 6.35 ns over the three processes at 27 C and 1.2 V, which miss the own rows and stand in signoff/pending. In the second stage, XM7 sits at the edge of saturation at slow, -40 C (Vds 0.101 V against Vdsat 0.117 V); a wider sink cost 1.4 ns of delay and was not kept.
 
 1.5 Crossings
 -------------

@@ -8,7 +8,7 @@
 * which carry no bias current, set the differential gain.
 *
 * XM2 is 9/7 the width of XM1, so the pair balances about 8 mV
-* (n UT ln 9/7) below INM and the output leads the lag of the three
+* (n UT ln 9/7) below INM and the output anticipates the lag of the three
 * stages. The offset does not depend on the gain behind it and only
 * grows with absolute temperature, so the delay holds across corners.
 *
@@ -35,7 +35,7 @@ XMT   tail   PB     VDD   VDD  sg13_lv_pmos w=80u   l=1u    ng=8  as=24p     ad=
 
 * input pair
 XM1   left   INP    tail  VDD  sg13_lv_pmos w=42u   l=1u    ng=7  as=12.6p   ad=12.6p   ps=88.2u  pd=88.2u  $ weak inversion, 42 um2 for matching
-XM2   right  INM    tail  VDD  sg13_lv_pmos w=54u   l=1u    ng=9  as=16.2p   ad=16.2p   ps=113.4u pd=113.4u $ nine of XM1's fingers to seven, sets the lead
+XM2   right  INM    tail  VDD  sg13_lv_pmos w=54u   l=1u    ng=9  as=16.2p   ad=16.2p   ps=113.4u pd=113.4u $ nine of XM1's fingers to seven, sets the early trip
 
 * common-mode loads
 XM3   left   middle VSS   VSS  sg13_lv_nmos w=8u    l=16u   ng=1  as=2.4p    ad=2.4p    ps=16.6u  pd=16.6u  $ gm/ID 9, long L halves the load offset at the input
