@@ -98,7 +98,7 @@ The noise bench runs .noise at tt and code 64 on charge output A, on output B an
    * - reset kT/C of one timing capacitor
      - 13.2
 
-The charge current is 10.16 uA. At 1 MHz the noise of output A is 3.57 pA/rtHz, 3.9 times 2qI, of which 2.4 times 2qI is common to both outputs. The charge path misses its 80 ps budget because of the common part. A first-order filter of 150 kOhm and 2 pF on the output devices' gates brought the charge path to 66.3 ps in the same bench, but it did not settle after bias-good within the start-up time (signoff/pending).
+The charge current is 10.16 uA. At 1 MHz the noise of output A is 3.57 pA/rtHz, 3.9 times 2qI, of which 2.4 times 2qI is common to both outputs. The charge path misses its 80 ps budget because of the common part. A first-order filter of 150 kOhm and 2 pF on the output devices' gates brought the charge path to 66.3 ps in the same bench (signoff sim noise at tt on a mirror with that filter, which is not in the design), but it did not settle after bias-good within the start-up time (signoff/pending).
 
 The comparator's input-referred noise is 65.4 uV at tt (signoff sim comp at tt), integrated from 1 kHz to 10 GHz at the third stage with the comparator held at its trip point, against the budget of 150 uV.
 
