@@ -20,17 +20,22 @@ VREFS  vref_src 0 0.25
 
 * Each core is the macro without its V-to-I loop: the real ramp cell,
 * both comparators and the latch, with the macro's wire loads. The
-* charge currents are bench sources scaled with the capacitor corner,
-* as the trim scales I_R, so the slope is the same at every corner.
-* The comparators take their tail bias from a copy of the mirror's
-* input branch that carries the same current.
+* charge currents are bench sources, as the trim sets I_R, so the slope
+* is the same at every corner. A first run measures the slope that a
+* nominal 4.36 pF gives on the real ramp node, and cal then scales every
+* current to the slope asked for. The comparators take their tail bias
+* from a copy of the mirror's input branch, which carries 20/19 of a
+* charge current as in the macro.
+
+.param cal    = 1
+.param cnom   = 4.36p
 
 .subckt core vdd vddc vref_src en bg ia ib cah cbh vref clk slope=2.1
 XRREF  vref_src vref 0 rppd w=1u l=76.5u b=0
 XCDEC  vref 0 cap_cmim w=36.5u l=36.5u
 
 * mirror input branch
-IR     pc     0     {slope*4.7p*1e6*cap_cpara}
+IR     pc     0     {cal*slope*cnom*1e6*20/19}
 XM1    x      pb    vdd   vdd  sg13_lv_pmos w=100u l=1u   ng=10 as=30p ad=30p ps=206u pd=206u
 XM2    pb     pc    x     x    sg13_lv_pmos w=200u l=0.5u ng=20 as=60p ad=60p ps=412u pd=412u
 XRB    pb     pc    0     rppd w=1u l=56u b=0
@@ -40,8 +45,8 @@ XRB    pb     pc    0     rppd w=1u l=56u b=0
 * point, and with its reset off an ideal source held on there charged
 * the ramp to 4.2 V, which shifted the phase count of the measures. The
 * first phase can be A or B, so the clock fall is taken after clk1.
-IA     vdd    ia    pwl(0 0 10n 0 10.1n {slope*4.7p*1e6*cap_cpara})
-IB     vdd    ib    pwl(0 0 10n 0 10.1n {slope*4.7p*1e6*cap_cpara})
+IA     vdd    ia    pwl(0 0 10n 0 10.1n {cal*slope*cnom*1e6})
+IB     vdd    ib    pwl(0 0 10n 0 10.1n {cal*slope*cnom*1e6})
 
 XRAMP  0      ia    ib    rsta rstb ramp
 XCMPA  vddc   0     ia    vref cah  pb   run  runb comp
@@ -80,7 +85,7 @@ XR127  vdd vddc127 vref_src en bg ia127 ib127 cah127 cbh127 vref127 clk127 core 
 * loop gain is 1 V/V because the third stage settles the input trip
 * offset divided by that gain away from VDD/2, and at 0.02 V/V a 10 mV
 * offset put it at the rail, where its gain collapses.
-IRN    pcn    0     {2.1*4.7p*1e6*cap_cpara}
+IRN    pcn    0     {cal*2.1*cnom*1e6*20/19}
 XPN1   xn     pbn   vdd   vdd  sg13_lv_pmos w=100u l=1u   ng=10 as=30p ad=30p ps=206u pd=206u
 XPN2   pbn    pcn   xn    xn   sg13_lv_pmos w=200u l=0.5u ng=20 as=60p ad=60p ps=412u pd=412u
 XRBN   pbn    pcn   0     rppd w=1u l=56u b=0
@@ -99,6 +104,24 @@ Xwn    outn   0     cparasitic c=10f
 
 .control
 set num_threads=1
+
+* slope calibration on the ramp that the delay is measured on, in two
+* passes because the node's capacitance moves by about 1 % with the
+* current
+tran 0.1n 560n
+meas tran lowcal   when v(ia64)=0.1           rise=2
+meas tran highcal  when v(ia64)=0.2           rise=2
+let scale = 2.1*(highcal - lowcal)/1e-7
+set first_scale = "$&scale"
+alterparam cal = $first_scale
+reset
+tran 0.1n 560n
+meas tran lowcal   when v(ia64)=0.1           rise=2
+meas tran highcal  when v(ia64)=0.2           rise=2
+let scale = $first_scale*2.1*(highcal - lowcal)/1e-7
+set slope_scale = "$&scale"
+alterparam cal = $slope_scale
+reset
 
 * second ramp of phase A, after one whole period
 tran 0.1n 560n
@@ -140,14 +163,16 @@ echo "slope_code127_mv_ns = $&slope_code127"
 echo "threshold_mv = $&threshold_mv"
 echo "period_ns = $&period_ns"
 echo "duty_pct = $&duty_pct"
+echo "slope_scale = $slope_scale"
 echo "idd_ua = $&idd_ua"
 
 * input-referred noise, third-stage output integrated from 1 kHz to 10 GHz
 noise v(xn.third) VNI dec 20 1k 10g
-setplot noise1
+setplot previous
 let gain = abs(onoise_spectrum[0]/inoise_spectrum[0])
-setplot noise2
-let noise_uv = onoise_total/noise1.gain*1e6
+set low_gain = "$&gain"
+setplot next
+let noise_uv = onoise_total/$low_gain*1e6
 echo "noise_uv = $&noise_uv"
 .endc
 
