@@ -7,8 +7,8 @@
 * resistors, so they carry the common mode only and the resistors,
 * which carry no bias current, set the differential gain.
 *
-* XM2 is 9/7 the width of XM1, so the pair balances about 8 mV
-* (n UT ln 9/7) below INM and the output anticipates the lag of the three
+* XM2 is 1.309 times the width of XM1, so the pair balances about
+* 9 mV (n UT ln 1.309) below INM and the output anticipates the lag of the three
 * stages. The offset does not depend on the gain behind it and only
 * grows with absolute temperature, so the delay holds across corners.
 *
@@ -18,11 +18,11 @@
 * resistors, and a large step fired ahead of the crossing at ff, 125 C.
 *
 * Operating points at tt, 27 C
-*   input pair    4 uA each, gm/ID 24, 0.45 mV pair sigma
-*   loads         4 uA each, gm/ID 9, 0.18 mV at the input
+*   input pair    3.7 uA each, gm/ID 24, 0.45 mV pair sigma
+*   loads         3.7 uA each, gm/ID 9, 0.18 mV at the input
 *   first stage   gain 5.2 (3.6 at ff, 125 C)
 *   second stage  2.6 uA tail, gain 1.7, 0.37 mV at the input
-*   third stage   0.84 uA, trips 14 mV below INM in a slow sweep
+*   third stage   0.84 uA, trips about 15 mV below INM in a slow sweep
 
 .subckt comp VDD VSS INP INM OUT PB RUN RUNB
 
@@ -31,11 +31,11 @@
 * ----------------------------------------------------------------------
 
 * tail
-XMT   tail   PB     VDD   VDD  sg13_lv_pmos w=80u   l=1u    ng=8  as=24p     ad=24p     ps=164.8u pd=164.8u $ eight PB units, 8 uA for the noise
+XMT   tail   PB     VDD   VDD  sg13_lv_pmos w=70u   l=1u    ng=7  as=21p     ad=21p     ps=144.2u pd=144.2u $ seven PB units, 7.4 uA, keeps the comparator within 12 uA
 
 * input pair
 XM1   left   INP    tail  VDD  sg13_lv_pmos w=42u   l=1u    ng=7  as=12.6p   ad=12.6p   ps=88.2u  pd=88.2u  $ weak inversion, 42 um2 for matching
-XM2   right  INM    tail  VDD  sg13_lv_pmos w=54u   l=1u    ng=9  as=16.2p   ad=16.2p   ps=113.4u pd=113.4u $ nine of XM1's fingers to seven, sets the early trip
+XM2   right  INM    tail  VDD  sg13_lv_pmos w=54.99u l=1u   ng=9  as=16.497p ad=16.497p ps=115.38u pd=115.38u $ 1.309 times XM1, sets the early trip
 
 * common-mode loads
 XM3   left   middle VSS   VSS  sg13_lv_nmos w=8u    l=16u   ng=1  as=2.4p    ad=2.4p    ps=16.6u  pd=16.6u  $ gm/ID 9, long L halves the load offset at the input
