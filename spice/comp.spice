@@ -8,9 +8,10 @@
 * which carry no bias current, set the differential gain.
 *
 * XM2 is 1.309 times the width of XM1, so the pair balances about
-* 9 mV (n UT ln 1.309) below INM and the output anticipates the lag of the three
-* stages. The offset does not depend on the gain behind it and only
-* grows with absolute temperature, so the delay holds across corners.
+* 9 mV (n UT ln 1.309) below INM and the output anticipates the lag of
+* the three stages. The offset does not depend on the gain behind it
+* and only grows with absolute temperature, so the delay holds across
+* corners.
 *
 * The third stage copies the second stage's diode and trips a fixed
 * current step before its balance. The step is kept small because,
