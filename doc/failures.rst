@@ -65,4 +65,4 @@ With the quarter trim DAC, a whole-circuit run at tt and code 96 spent more than
 1.12 Comparator bench slope and bias fixed by constants
 -------------------------------------------------------
 
-The comp bench set its charge currents as the slope times 4.7 pF, and its comparator bias at the charge current itself. When the timing capacitors became 4.36 pF, the code-64 slope rose from about 1.98 to 2.08 mV/ns, and because the comparator trips a fixed 9 mV early its delay rose to 6.15 ns at tt against 6.0 ns. The bias was also 5 % low, because the comparators copy I_R and each charge current is 19/20 of I_R. The bench now measures the slope on the real ramp node and scales its currents in two passes to 2.1 mV/ns, and it biases the comparators at 20/19 of the charge current. At that bias a comparator drew 12.4 uA against its 12 uA budget, so its tail is seven PB units instead of eight, and XM2 is 54.99 um instead of 54 um to restore the early trip.
+The comp bench set its charge currents as the slope times 4.7 pF, and its comparator bias at the charge current itself. When the timing capacitors became 4.36 pF, the code-64 slope rose from about 1.98 to 2.08 mV/ns, and because the comparator trips a fixed 8 mV early its delay rose to 6.15 ns at tt against 6.0 ns. The bias was also 5 % low, because the comparators copy I_R and each charge current is 19/20 of I_R. The bench now measures the slope on the real ramp node and scales its currents in two passes to 2.1 mV/ns, and it biases the comparators at 20/19 of the charge current. At that bias a comparator drew 12.4 uA against its 12 uA budget, so its tail is seven PB units instead of eight, and XM2 is 54.99 um instead of 54 um to restore the early trip.
