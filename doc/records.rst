@@ -105,7 +105,7 @@ The comparator's input-referred noise is 65.4 uV at tt (signoff sim comp at tt),
 1.4 Comparator delay (B4, C6)
 -----------------------------
 
-The comp bench runs three copies of the ramp cell, both comparators and the latch with the macro's wire loads, with charge currents scaled with the capacitor corner so that the ramp slopes of codes 0, 64 and 127 are the same at every corner. The delay runs from the ramp's crossing of VREF to the comparator output at half supply, and the threshold is the ramp voltage at that moment less VREF. The figures come from signoff sim comp at tt, slow and fast, and with --at temp=27 --at vdd=1.2 for the rows at 27 C.
+The comp bench runs three copies of the ramp cell, both comparators and the latch with the macro's wire loads. Its charge currents are bench sources, which two calibration passes scale until the code-64 ramp rises at 2.1 mV/ns on the real ramp node, and the copies for codes 0 and 127 run at 1.7 and 2.6 mV/ns in proportion. The comparators take their tail bias from a copy of the mirror's input branch at 20/19 of the charge current, as in the macro. The delay runs from the ramp's crossing of VREF to the comparator output at half supply, and the threshold is the ramp voltage at that moment less VREF. The table below comes from signoff sim comp at tt, slow and fast, each with its run at 27 C and 1.2 V (runs of 00:40 UTC on 2026-12-26, with the seven-unit tail and the 54.99 um XM2 of spice/comp.spice).
 
 .. list-table::
    :header-rows: 1
@@ -117,37 +117,39 @@ The comp bench runs three copies of the ramp cell, both comparators and the latc
      - Threshold (mV)
      - Supply (uA)
    * - tt, 27 C, 1.2 V
-     - 5.82
-     - 5.92
-     - 5.92
-     - 11.76
-     - 11.81
+     - 5.79
+     - 5.93
+     - 5.95
+     - 12.38
+     - 11.28
    * - slow, 27 C, 1.2 V
-     - 6.07
-     - 6.13
-     - 6.10
-     - 12.16
-     - 12.82
+     - 6.09
+     - 6.17
+     - 6.16
+     - 12.92
+     - 12.28
    * - fast, 27 C, 1.2 V
-     - 5.66
+     - 5.59
+     - 5.78
      - 5.81
-     - 5.81
-     - 11.55
-     - 10.90
+     - 12.00
+     - 10.36
    * - slow, -40 C, 1.08 V
-     - 6.62
-     - 6.43
-     - 6.24
-     - 12.66
-     - 12.98
+     - 6.71
+     - 6.51
+     - 6.33
+     - 13.58
+     - 12.48
    * - fast, 125 C, 1.32 V
-     - 4.64
-     - 5.65
-     - 6.07
-     - 11.22
-     - 11.56
+     - 4.63
+     - 5.66
+     - 6.15
+     - 11.91
+     - 11.15
 
-At 27 C and 1.2 V the code-64 delay spans 5.81 to 6.13 ns over the three processes, 0.32 ns against the 0.6 ns budget. Over ten mismatch samples at tt (signoff sim comp --samples 10) the threshold has a sigma of 0.66 mV against 1 mV, and the code-64 delay ranges from 5.50 to 6.70 ns. These figures were taken with 4.59 pF timing capacitors. With the 4.36 pF capacitors the bench's charge current, which assumes 4.7 pF on the ramp node, raises the code-64 slope from about 1.98 to 2.08 mV/ns, and because the comparator trips a fixed 8 mV early its delay grows with the slope. The clean-clone run of 21:31 UTC gives 6.15 ns at tt and 6.04 to 6.35 ns over the three processes at 27 C and 1.2 V, which miss the own rows and stand in signoff/pending. In the second stage, XM7 sits at the edge of saturation at slow, -40 C (Vds 0.101 V against Vdsat 0.117 V); a wider sink cost 1.4 ns of delay and was not kept.
+At 27 C and 1.2 V the code-64 delay spans 5.78 to 6.17 ns over the three processes, 0.39 ns against the 0.6 ns budget. Over ten mismatch samples at tt (signoff sim comp --samples 10, 00:50 UTC) the threshold has a sigma of 0.68 mV against 1 mV, and the code-64 delay ranges from 5.51 to 6.66 ns. The input noise is 68.0 uV at tt, 52.9 uV at slow and 104.3 uV at fast.
+
+Before the calibration the bench set its currents for 4.7 pF on the ramp node and its comparator bias at the charge current itself, which made the slope 2.08 mV/ns with the 4.36 pF capacitors and biased the comparators 5 % low. The clean-clone run of 21:31 UTC on 2026-12-25 then gave 6.15 ns at tt and 6.04 to 6.35 ns at 27 C, and 11.81 uA. At the macro's bias the comparator with eight PB units in its tail gave 5.92 ns and 12.44 uA at tt, over its 12 uA budget. Seven units gave 11.28 uA and 6.23 ns, and widening XM2 from 54 to 55.2 um gave 5.86 ns, with 5.72 ns at fast and 27 C, 0.02 ns inside the window. XM2 is therefore 54.99 um. In the second stage, XM7 sits at the edge of saturation at slow, -40 C (Vds 0.101 V against Vdsat 0.117 V); a wider sink cost 1.4 ns of delay and was not kept.
 
 1.5 Crossings
 -------------
