@@ -74,8 +74,9 @@ XSETB       CAH         cbh_bar     running     set_b_bar   VDD VSS latch_nand3 
 
 * Prime for phase A
 * Priming waits for RSTB, which rises only after running has fallen.
-* Priming on running_bar alone sets phase_a while running is still high,
-* which releases CA for a moment and leaves a runt pulse on CLK.
+* Priming on running_bar alone could set phase_a while running is still
+* high, which would release CA for a moment and leave a runt pulse on
+* CLK.
 XPRIME      running_bar RSTB                    prime_bar   VDD VSS latch_nand2    wp=1u   wn=0.5u  ; minimum logic
 
 * Phase state
