@@ -319,3 +319,22 @@ The trim search ran with ten fixed-seed mismatch samples at the slow and fast pr
 
 Every slow sample trims within 0.13 %, two of them at code 127. At fast the 10 finished samples trim within 0.15 % at codes 2 to 8.
 
+
+1.7 Frequency spread over mismatch by block (C1)
+------------------------------------------------
+
+The osc bench was run at tt with ten fixed-seed mismatch samples at the tt trim code (signoff sim osc --corner tt --samples 10, 00:55 UTC on 2026-12-26), once on the design and once each on copies in which one group of blocks has its devices drawn without mismatch (mm_ok=0 on every kit device of the group). The table below gives the relative sigma of the frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Sigma of f (%)
+   * - every block
+     - 0.602
+   * - all but the comparators
+     - 0.439
+   * - all but the V-to-I core
+     - 0.293
+
+The duty cycle of the ten samples spreads by only 0.18 points, so most of the spread is common to both half periods. The V-to-I core's part, about 0.44 %, is larger than the 0.28 % that its OTA offset (0.575 mV at 0.4 % per mV), mirror error (0.157 %) and bias-good share (0.016 %) give when the core is measured alone, and the rest of it is not yet split. The comparators' part, about 0.29 %, matches their threshold sigma of 0.68 mV at 0.2 % per mV each.
