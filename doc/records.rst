@@ -337,4 +337,4 @@ The osc bench was run at tt with ten fixed-seed mismatch samples at the tt trim 
    * - all but the V-to-I core
      - 0.293
 
-The duty cycle of the ten samples spreads by only 0.18 points, so most of the spread is common to both half periods. The V-to-I core's part, about 0.44 %, is larger than the 0.28 % that its OTA offset (0.575 mV at 0.4 % per mV), mirror error (0.157 %) and bias-good share (0.016 %) give when the core is measured alone, and the rest of it is not yet split. The comparators' part, about 0.29 %, is above the 0.19 % that their threshold sigma of 0.68 mV gives at 0.2 % per mV for each of the two.
+The duty cycle of the ten samples has a sigma of only 0.18 points, so most of the spread is common to both half periods. The V-to-I core's part, about 0.44 %, is larger than the 0.28 % that its OTA offset (0.575 mV at 0.4 % per mV), mirror error (0.157 %) and bias-good share (0.016 %) give when the core is measured alone, and the rest of it is not yet split. The comparators' part, about 0.29 %, is above the 0.19 % that their threshold sigma of 0.68 mV gives at 0.2 % per mV for each of the two.
