@@ -187,7 +187,6 @@ def main(path):
         "",
         ".subckt rdac VR VSS VDD T0 T1 T2 T3 T4 T5 T6",
         *net.lines,
-        "XW1 VR VSS cparasitic c=150f",
         ".ends rdac",
     ]
     Path(path).write_text("\n".join(text) + "\n")

@@ -48,9 +48,4 @@ XIP1 bgi bgc VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u p
 XIN1 bgi bgc VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XIP2 BG  bgi VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XIN2 BG  bgi VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-
-* wiring
-XWPB PB  VSS cparasitic c=60f
-XWPC PC  VSS cparasitic c=40f
-XWBG BG  VSS cparasitic c=10f
 .ends mirror

@@ -22,7 +22,6 @@ XMNS10   bgs9        OUT         bgs10      VSS  sg13_lv_nmos w=5u  l=1u   ng=1 
 XMNS11   bgs10       OUT         bgs11      VSS  sg13_lv_nmos w=5u  l=1u   ng=1 as=1.5p  ad=1.5p  ps=10.6u pd=10.6u
 XMNS12   bgs11       OUT         VR         VSS  sg13_lv_nmos w=5u  l=1u   ng=1 as=1.5p  ad=1.5p  ps=10.6u pd=10.6u
 XCC      OUT         VSS         cap_cmim w=36.5u l=36.5u                                                                  $ 2 pF, dominant pole at OUT
-XWOUT    OUT         VSS         cparasitic c=20f
 
 * tail and input pair
 XMTAIL   tail        PB          VDD        VDD  sg13_lv_pmos w=40u l=1u   ng=4 as=12p   ad=12p   ps=82.4u pd=82.4u  $ four PB units, 4 uA

@@ -6,5 +6,4 @@
 XOTA  VDD VSS VREF VR VR BGN PB PC RUN RUNB ota
 XMIR  VDD VSS PB PC IA IB BGN BG RUN RUNB mirror
 XDAC  VR VSS VDD T0 T1 T2 T3 T4 T5 T6 rdac
-XWR   VR VSS cparasitic c=30f
 .ends vtoi
