@@ -30,7 +30,6 @@ XBT6  t6 t6_src vdd 0 sg13g2_buf_1
 XCORE vdd 0 vref ia ib bg run runb pb pc t0 t1 t2 t3 t4 t5 t6 vtoi
 VIA   ia 0 0.125
 VIB   ib 0 0.125
-.include $ROOT/spice/vtoi.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The code steps once every 1.5 us and each current is read just before

@@ -19,7 +19,6 @@ XB6   t6 t6_src vdd 0 sg13g2_buf_1
 XCORE  vdd 0 vref ia ib bg run runb pb pc t05 t05 t05 t05 t05 t05 t6 vtoi
 RSENA  ia 0 10k noisy=0
 RSENB  ib 0 10k noisy=0
-.include $ROOT/spice/vtoi.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Timing error of the charge path. Each output is split into its own

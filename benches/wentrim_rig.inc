@@ -4,7 +4,6 @@
 * Needs: nodes vdd and vref_src, parameters code (0 to 127), ton and
 * toff (enable rise and fall times).
 
-.include $ROOT/spice/vtoi.spice
 .include $ROOT/spice/wentrim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -3,7 +3,7 @@
 # ======================================================================
 import pytest
 
-from wentrim import headroom, netlist
+from wentrim import headroom, measure, netlist
 
 CASES = "tests/cases"
 
@@ -51,3 +51,23 @@ def test_series_stack_judged_at_its_drain_end():
     devices = headroom.analog_devices([f"{CASES}/stack.spice"])
     paths = sorted(d["path"] for d in devices)
     assert paths == ["xdut.xcore.xm1", "xdut.xcore.xm2", "xdut.xcore.xmn", "xdut.xcore.xms1"]
+
+
+def test_drawn_fingers_take_the_schematic_names_and_ends():
+    devices = headroom.analog_devices([f"{CASES}/drawn.spice"], [f"{CASES}/two_level.spice"])
+    found = sorted((d["path"], d["schematic"], d["nets"]["drain"]) for d in devices)
+    assert found == [("xdut.xcore.x0", "xdut.xcore.xamp.xm1", "xdut.xcore.gate"),
+                     ("xdut.xcore.x1", "xdut.xcore.xamp.xm1", "xdut.xcore.gate"),
+                     ("xdut.xcore.x2", "xdut.xcore.xamp.xm2", "xdut.xcore.gate"),
+                     ("xdut.xcore.x4", "xdut.xcore.xmn", "vdd")]
+    assert headroom.label(devices[0]).endswith("(xdut.xcore.x0)")
+
+
+def test_drawn_device_missing_from_schematic_fails():
+    with pytest.raises(measure.MeasureError):
+        headroom.analog_devices([f"{CASES}/drawn_stray.spice"], [f"{CASES}/two_level.spice"])
+
+
+def test_simulated_cells_come_before_the_schematic():
+    subcircuits = netlist.read_all([f"{CASES}/drawn.spice", f"{CASES}/two_level.spice"])
+    assert len(subcircuits["core"]["instances"]) == 8

@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+TERMINALS  = ("drain", "gate", "source")
 
 
 class NetlistError(ValueError):
@@ -62,16 +63,26 @@ def read(path, seen=None):
     return subcircuits, top
 
 
-def flatten_mos(subcircuits, instance, prefix="", mapping=None):
-    """Every kit MOS below an instance: path, model and local drain, gate, source nets."""
-    mapping = mapping or {}
+def flatten_mos(subcircuits, instance, prefix="", ports=None):
+    """Every kit MOS below an instance: path, model, and drain, gate and source nets.
+
+    The nets are named both inside the device's own subcircuit and as
+    ngspice names them from the top (xdut.xcore.vr, a port by the net
+    that it joins above).
+    """
+    def net(name):
+        name = name.lower()
+        if ports is None or name in ("0", "gnd"):
+            return name
+        return ports.get(name, prefix + name)
+
     found = []
     model = instance["model"]
     path = f"{prefix}{instance['name']}"
     if model in MOS_MODELS:
-        drain, gate, source = instance["nodes"][:3]
-        found.append({"path": path, "model": model, "drain": drain.lower(),
-                      "gate": gate.lower(), "source": source.lower()})
+        local = [node.lower() for node in instance["nodes"][:3]]
+        found.append({"path": path, "model": model, **dict(zip(TERMINALS, local)),
+                      "nets": dict(zip(TERMINALS, map(net, local)))})
         return found
     if model not in subcircuits:
         return found
@@ -79,9 +90,20 @@ def flatten_mos(subcircuits, instance, prefix="", mapping=None):
     if len(definition["ports"]) != len(instance["nodes"]):
         raise NetlistError(f"{path}: {len(instance['nodes'])} nodes for {model} "
                            f"with {len(definition['ports'])} ports")
+    inner = {port.lower(): net(node) for port, node in zip(definition["ports"], instance["nodes"])}
     for child in definition["instances"]:
-        found.extend(flatten_mos(subcircuits, child, path + "."))
+        found.extend(flatten_mos(subcircuits, child, path + ".", inner))
     return found
+
+
+def read_all(paths):
+    """Subcircuits of several files; the first definition of a name is kept, as in ngspice."""
+    subcircuits = {}
+    for path in paths:
+        more, _ = read(path)
+        for name, definition in more.items():
+            subcircuits.setdefault(name, definition)
+    return subcircuits
 
 
 def vector(device, quantity):

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-LEAVES = ["ota", "mirror", "rdac", "ramp", "comp", "latch"]
+LEAVES = ["vtoi", "ota", "mirror", "rdac", "ramp", "comp", "latch"]
 
 CORNERS = {
     "tt": {"process": "tt", "res": "typ", "cap": "typ", "vdd": 1.2, "temp": 27},
@@ -87,27 +87,23 @@ class Setup:
     def deck(self, title, body):
         return "\n".join([title, self.header, self.netlist, body, ".end", ""])
 
-    def run(self, name, title, circuit, vectors, stop_s, timeout=1800):
-        """Run one transient to stop_s; return the saved vectors as lists of floats.
+    def operating_point(self, name, title, circuit, expressions, timeout=600):
+        """Run one operating point; return each expression's value by its name."""
+        commands = ["op"]
+        for key, expression in expressions.items():
+            commands += [f"let {key} = {expression}", f'echo "{key} = $&{key}"']
+        return self.figures(name, title, circuit, commands, expressions, timeout)
 
-        A transient that ends before stop_s counts as failed.
-        """
+    def figures(self, name, title, circuit, commands, names, timeout=600):
+        """Run control commands; return the figures that they print as "name = number"."""
+        control = "\n".join([".control", "set num_threads=1", *commands, ".endc"])
+        return read_values(self._ngspice(name, title, circuit + "\n" + control, timeout), names)
+
+    def _ngspice(self, name, title, body, timeout):
+        """Write the deck and run ngspice on it; return its output."""
         deck_path = self.folder / f"{name}.sp"
-        data_path = self.folder / f"{name}.dat"
         log_path = self.folder / f"{name}.log"
-        if data_path.exists():
-            data_path.unlink()
-        control = "\n".join([
-            ".control",
-            "set num_threads=1",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=9",
-            f"tran 1n {stop_s} 0 1n",
-            f"wrdata {data_path} {' '.join(vectors)}",
-            ".endc",
-        ])
-        deck_path.write_text(self.deck(title, circuit + "\n" + control))
+        deck_path.write_text(self.deck(title, body))
         spiceinit = self.folder / ".spiceinit"
         if not spiceinit.exists():
             kit_init = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -128,9 +124,44 @@ class Setup:
         for line in (result.stdout + result.stderr).splitlines():
             if re.search(r"^\s*Error|timestep too small|simulation\(s\) aborted", line, re.I):
                 raise SimulationError(f"{name}: {line.strip()}, see {log_path}")
+        return result.stdout + result.stderr
+
+    def run(self, name, title, circuit, vectors, stop_s, timeout=1800):
+        """Run one transient to stop_s; return the saved vectors as lists of floats.
+
+        A transient that ends before stop_s counts as failed.
+        """
+        data_path = self.folder / f"{name}.dat"
+        if data_path.exists():
+            data_path.unlink()
+        control = "\n".join([
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            f"tran 1n {stop_s} 0 1n",
+            f"wrdata {data_path} {' '.join(vectors)}",
+            ".endc",
+        ])
+        self._ngspice(name, title, circuit + "\n" + control, timeout)
         data = read_data(data_path, vectors)
         check_end(name, data["scale"], stop_s)
         return data
+
+
+def read_values(text, names):
+    """Figures printed as "name = number", each of the names exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise SimulationError(f"{name} printed {len(found)} times, once expected")
+        try:
+            values[name] = float(found[0])
+        except ValueError as error:
+            raise SimulationError(f"{name} = {found[0]} is not a number") from error
+    return values
 
 
 def check_end(name, times, stop_s):
