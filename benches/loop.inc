@@ -1,8 +1,8 @@
 * ======================================================================
 * loop.inc  V-to-I core opened at the OTA feedback input
 * ======================================================================
-* Needs: parameter code (0 or 127), and the core as vtoi_open, whose
-* extra ports FB and VR are the OTA's inverting input and the loop node.
+* Needs the core as vtoi_open, whose extra ports FB and VR are the OTA's
+* inverting input and the loop node. The trim word starts at code 0.
 
 VDD vdd 0 {vdd}
 
@@ -15,8 +15,8 @@ XCDEC vref 0 cap_cmim w=36.5u l=36.5u
 VRUNS run_src 0 {vdd}
 XBRUN run  run_src vdd 0 sg13g2_buf_1
 XIRUN runb run_src vdd 0 sg13g2_inv_1
-VT05S t05_src 0 {vdd*code/127}
-VT6S  t6_src 0 {vdd*code/127}
+VT05S t05_src 0 0
+VT6S  t6_src 0 0
 XB05  t05 t05_src vdd 0 sg13g2_buf_1
 XB6   t6 t6_src vdd 0 sg13g2_buf_1
 

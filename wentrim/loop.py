@@ -13,16 +13,33 @@ INVERTING = "xcore.xota.xminm"
 CODES = (0, 127)
 FIGURES = ("phase_margin_deg", "loop_gain_db", "unity_gain_mhz")
 
-COMMANDS = [
-    "ac dec 20 1k 1g",
-    "let loop = -v(vr)/v(fb)",
-    "let phase = cph(loop)*180/pi",
-    "meas ac ugf when vdb(loop)=0 fall=1",
-    "meas ac phase_at find phase at=ugf",
-    "let phase_margin_deg = 180 + phase_at",
-    "let loop_gain_db = vdb(loop)[0]",
-    "let unity_gain_mhz = ugf/1e6",
-    *(f'echo "{name} = $&{name}"' for name in FIGURES),
+
+def commands(code):
+    """AC run at the present trim word, figures printed with the code appended."""
+    return [
+        "ac dec 20 1k 1g",
+        "let loop = -v(vr)/v(fb)",
+        "let phase = cph(loop)*180/pi",
+        "meas ac ugf when vdb(loop)=0 fall=1",
+        "meas ac phase_at find phase at=ugf",
+        f"let phase_margin_deg_{code} = 180 + phase_at",
+        f"let loop_gain_db_{code} = vdb(loop)[0]",
+        f"let unity_gain_mhz_{code} = ugf/1e6",
+        *(f'echo "{name}_{code} = $&{name}_{code}"' for name in FIGURES),
+    ]
+
+
+# The top code is set by alter after the first AC run, as the operating
+# point at slow may otherwise settle in the self-biased state with no
+# current when it starts at code 127.
+CONTROL = [
+    "op",
+    "let supply = v(vdd)",
+    'set supply = "$&supply"',
+    *commands(CODES[0]),
+    "alter vt05s dc = $supply",
+    "alter vt6s dc = $supply",
+    *commands(CODES[1]),
 ]
 
 
@@ -83,14 +100,13 @@ def main():
     core = setup.folder / "vtoi_open.spice"
     core.write_text(opened(text, devices, subcircuits))
 
+    circuit = f".include {core}\n.include {ROOT}/benches/loop.inc"
+    names = [f"{name}_{code}" for code in CODES for name in FIGURES]
+    values = setup.figures("loop", "* V-to-I loop at codes 0 and 127", circuit, CONTROL, names)
     for code in CODES:
-        circuit = "\n".join([f".param code={code}", f".include {core}",
-                             f".include {ROOT}/benches/loop.inc"])
-        values = setup.figures(f"loop_code{code}", f"* V-to-I loop at code {code}", circuit,
-                               ["op", *COMMANDS], FIGURES)
         print(f"code {code}")
         for name in FIGURES:
-            print(f"{name} = {values[name]:.4f}")
+            print(f"{name} = {values[f'{name}_{code}']:.4f}")
     return 0
 
 
