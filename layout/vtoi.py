@@ -530,7 +530,10 @@ def mirror_array(d, x0, y0):
     row1, row2 = tap1 + 2.0, tap1 + 14.0
     tap2 = tap1 + 26.0
     high = tap2 + 3.7                   # upper cascode
-    outer = {"PB": (y0 - 0.4, high + 15.8), "IA": (y0 + 1.2, high + 14.2), "IB": (y0 + 2.0, high + 13.4)}
+    # The charge buses lie 1.6 um apart, because their wiring adds to the timing
+    # capacitors. At 0.4 um IA and IB carried 76 and 71 fF, and the slow corner
+    # then needed a code above the top one.
+    outer = {"PB": (y0 - 0.4, high + 15.8), "IA": (y0 + 1.6, high + 13.6), "IB": (y0 + 3.6, high + 11.4)}
     inner = {"x": (low + 13.5, tap2 - 0.9), "xa": (low + 14.2, tap2 - 0.2), "xb": (low + 15.0, tap2 + 1.4)}
     for left, buses in ((x0 - 0.5, outer), (x0 - 3.0, inner)):
         for levels in buses.values():
