@@ -5,7 +5,7 @@ PYTHON ?= python3
 CODE   ?= 66
 CORNER ?= tt
 
-.PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds
+.PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds extracted
 
 all: netlists
 
@@ -21,6 +21,10 @@ gds: netlists
 	$(PYTHON) layout/vtoi.py
 	$(PYTHON) layout/rules.py build/gds/vtoi.gds vtoi
 
+extracted: gds
+	signoff extract signoff/vtoi.toml vtoi
+	$(PYTHON) layout/reduce.py build/extracted/vtoi.spice build/extracted/vtoi_reduced.spice
+
 tables:
 	$(PYTHON) scripts/tables.py
 
@@ -35,7 +39,7 @@ signoff: netlists
 		signoff run $$config || exit 1; \
 	done
 
-check: test gds signoff
+check: test extracted signoff
 
 clean:
 	rm -rf build
