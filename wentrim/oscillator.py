@@ -6,7 +6,9 @@ from .spice import ROOT
 
 TARGET_HZ = 4e6
 ENABLE_S = 50e-9
-SKIP_EDGES = 1
+# The first cycles after start-up still run about 0.4 % fast while the
+# mirror's gates settle, so three edges are skipped.
+SKIP_EDGES = 3
 CYCLES = 3
 
 
@@ -25,7 +27,7 @@ def rig(code, vdd_source="VDD vdd 0 {vdd}", vref_source="VREFS vref_src 0 0.25",
     ])
 
 
-def clock(setup, code, name, stop_s=2.8e-6):
+def clock(setup, code, name, stop_s=3e-6):
     """Transient of the whole circuit; returns the CLK waveform."""
     return setup.run(name, f"* {name}: wentrim at code {code}", rig(code) + "\n.save v(clk)",
                      ["v(clk)"], stop_s)
