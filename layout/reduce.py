@@ -10,8 +10,11 @@ from collections import OrderedDict
 # and a whole-circuit transient on it runs about five times slower than on
 # the schematic. Couplings of 1 fF or more and every coupling to a charge
 # output, which ramps, are kept. Each smaller one goes from both of its
-# nets to ground. Fingers in parallel become one device with ng fingers,
-# as LVS merges them, and dummies shorted end to end are left out.
+# nets to ground. Equal fingers in parallel become one device with m set,
+# with their mean diffusions, and the kit's mismatch then scales with m.
+# Merging them with ng instead moved the frequency by 0.3 %, because the
+# model treats a multi-finger device differently. Dummies shorted end to
+# end are left out.
 
 RESISTORS = {"rppd", "rhigh"}
 
@@ -47,15 +50,15 @@ def merge_devices(lines):
             continue
         values = parameters(fields)
         first, second = sorted((drain, source))
-        key = (first, gate, second, bulk, model, values["l"])
+        key = (first, gate, second, bulk, model, values["l"], values["w"],
+               values.get("ng", "1"))
         if key not in groups:
-            groups[key] = {"name": fields[0], "fingers": 0, "w": 0.0,
+            groups[key] = {"name": fields[0], "count": 0,
                            first + ".a": 0.0, first + ".p": 0.0,
                            second + ".a": 0.0, second + ".p": 0.0, "rest": values}
             out.append(key)
         group = groups[key]
-        group["fingers"] += int(values.get("ng", "1"))
-        group["w"] += number(values["w"])
+        group["count"] += 1
         group[drain + ".a"] += number(values.get("ad", "0"))
         group[drain + ".p"] += number(values.get("pd", "0"))
         group[source + ".a"] += number(values.get("as", "0"))
@@ -65,14 +68,16 @@ def merge_devices(lines):
         if isinstance(item, str):
             result.append(item)
             continue
-        first, gate, second, bulk, model, length = item
+        first, gate, second, bulk, model, length, width, fingers = item
         group = groups[item]
+        count = group["count"]
         extra = " ".join(f"{name}={value}" for name, value in group["rest"].items()
-                         if name not in {"w", "l", "ng", "ad", "as", "pd", "ps"})
+                         if name not in {"w", "l", "ng", "m", "ad", "as", "pd", "ps"})
         result.append(f"{group['name']} {first} {gate} {second} {bulk} {model} "
-                      f"w={group['w']:.6g} l={length} ng={group['fingers']} "
-                      f"ad={group[first + '.a']:.6g} pd={group[first + '.p']:.6g} "
-                      f"as={group[second + '.a']:.6g} ps={group[second + '.p']:.6g} {extra}".rstrip())
+                      f"w={width} l={length} ng={fingers} m={count} "
+                      f"ad={group[first + '.a'] / count:.6g} pd={group[first + '.p'] / count:.6g} "
+                      f"as={group[second + '.a'] / count:.6g} ps={group[second + '.p'] / count:.6g} "
+                      f"{extra}".rstrip())
     return result
 
 

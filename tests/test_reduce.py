@@ -46,16 +46,15 @@ def devices():
     return [line for line in reduce.merge_devices(lines) if line.startswith("X")]
 
 
-def test_parallel_fingers_merged_with_their_diffusions():
+def test_equal_fingers_merged_with_their_mean_diffusions():
     mos = [line for line in devices() if "sg13_lv_pmos" in line]
     assert len(mos) == 1
     fields = mos[0].split()
     assert fields[1:5] == ["PB", "PC", "VDD", "VDD"]
     values = reduce.parameters(fields)
-    assert values["ng"] == "2"
-    assert abs(float(values["w"]) - 10e-6) < 1e-12
-    assert abs(float(values["ad"]) - 2e-12) < 1e-18
-    assert abs(float(values["as"]) - 6e-12) < 1e-18
+    assert values["m"] == "2" and values["ng"] == "1" and values["w"] == "5u"
+    assert abs(float(values["ad"]) - 1e-12) < 1e-18
+    assert abs(float(values["as"]) - 3e-12) < 1e-18
     assert values["pre_layout"] == "0"
 
 
