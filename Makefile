@@ -33,11 +33,16 @@ test: netlists
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+SIGNOFF_RUNS = $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+# The configurations run side by side, because the locked row of vtoi
+# simulates Magic's own extraction for about 20 minutes on three cores.
 signoff: netlists
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(SIGNOFF_RUNS)
+
+signoff-%:
+	@echo "signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 check: test extracted signoff
 
