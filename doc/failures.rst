@@ -66,3 +66,18 @@ With the quarter trim DAC, a whole-circuit run at tt and code 96 spent more than
 -------------------------------------------------------
 
 The comp bench set its charge currents as the slope times 4.7 pF, and its comparator bias at the charge current itself. When the timing capacitors became 4.36 pF, the code-64 slope rose from about 1.98 to 2.08 mV/ns, and because the comparator trips a fixed 8 mV early its delay rose to 6.15 ns at tt against 6.0 ns. The bias was also 5 % low, because the comparators copy I_R and each charge current is 19/20 of I_R. The bench now measures the slope on the real ramp node and scales its currents in two passes to 2.1 mV/ns, and it biases the comparators at 20/19 of the charge current. At that bias a comparator drew 12.4 uA against its 12 uA budget, so its tail is seven PB units instead of eight, and XM2 is 54.99 um instead of 54 um to restore the early trip.
+
+1.13 Charge buses coupled into the timing capacitors
+----------------------------------------------------
+
+In the first drawn core the mirror's IA and IB buses ran 0.4 um apart, and their extracted wiring (76 and 71 fF, 31 fF of it between the two buses) added to the 4.36 pF timing capacitors. On the extracted core the frequency at code 66 and tt fell by 1.7 %, and the trim search at slow went to code 126 and ended at -0.73 % when it ran out of time. The buses are now 1.6 um apart, which leaves 55.5 and 50.4 fF, and the slow corner trims at code 126 with room to spare (signoff sim trim at slow on the extracted core).
+
+1.14 Frequency read before the mirror had settled
+-------------------------------------------------
+
+The trim search and the osc bench took the period over three cycles from the second rising edge of CLK. On the extracted core at tt and code 64 the cycles after start-up run at 4.017, 3.979, 3.977 and 3.976 MHz, so that window read 0.38 % fast, more than a trim step. Both now skip three edges, which reads within 0.01 % of the settled frequency, and the trim transient is 3.0 us long.
+
+1.15 Extracted core too slow for the whole-circuit benches
+----------------------------------------------------------
+
+Magic's extraction of vtoi has a device for each finger, the shorted dummies and about 8,700 coupling capacitors, and a 2.8 us whole-circuit transient on it took about 5 minutes against 1 minute on the schematic, so the trim search at slow passed its 30-minute limit. The macro's benches now use a reduced copy (layout/reduce.py): couplings under 1 fF are grounded at both ends, dummies are dropped and equal fingers are merged with m. That run takes about 1 minute and its settled frequency at tt and code 64 is within 0.001 % of Magic's netlist. A first version merged the fingers with ng, and the model then read 0.3 % higher. The locked row of the drawn core runs on Magic's own netlist.
