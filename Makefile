@@ -2,7 +2,7 @@
 # Makefile  Wentrim build, simulation and sign-off
 # =============================================================================
 PYTHON ?= python3
-CODE   ?= 66
+CODE   ?= 67
 CORNER ?= tt
 
 .PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds extracted

@@ -1,5 +1,5 @@
 * osc.sp  free run of the whole oscillator at the tt trim code
-.param code=66
+.param code=67
 .param ton=50n
 .param toff=1
 VDD vdd 0 {vdd}
