@@ -34,5 +34,6 @@ VINJ  inj 0 dc 0 ac 1
 
 * The operating point starts near the running state, because at slow the
 * solver's fallback transient settles in the self-biased state with no
-* current; the startup and powerup benches judge start-up.
-.nodeset v(vr)=0.25 v(fb)=0.25
+* current; the startup and powerup benches judge start-up. On the
+* extracted core VR alone did not keep it there, so PB starts at 0.5 V.
+.nodeset v(vr)=0.25 v(fb)=0.25 v(pb)=0.5
