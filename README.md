@@ -50,39 +50,41 @@ The macro pins are listed in the table below. The subcircuit is `wentrim VDD VSS
 
 ## 3. Results
 
-The table below gives each row of the specification from one whole run of `signoff run signoff/wentrim.toml` by .ci/run on a clean clone of main (the run of 2026-12-25 that started at 21:31 UTC), on the schematic with the kit's models. The three corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 125 C, bcs). Trim rows run at 27 C and 1.2 V at each process corner, and mismatch rows take ten fixed-seed samples at tt. Worst is the value nearest its limit, with the corner where it falls.
+The table below gives each row of the specification from whole runs of `signoff run signoff/wentrim.toml` by .ci/run on clean clones of main. The extracted column comes from the run of 2026-12-26 that started at 02:57 UTC (commit bb41a4a), in which vtoi is the reduced extraction of the drawn core (section 7) and the frequency is read after the mirror's gates settle. The schematic column comes from the run of 2026-12-25 that started at 21:31 UTC, before the core was drawn, with the comparator's eight-unit tail and the frequency read from the second rising edge. The three corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 125 C, bcs). Trim rows run at 27 C and 1.2 V at each process corner, and mismatch rows take ten fixed-seed samples at tt. Each figure is the value nearest its limit, and the corner is that of the extracted figure.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| freq_trimmed | within 0.5 % | -0.009 % (code 66) | tt | met |
-| duty_cycle | 45 to 55 % | 52.64 % | fast | met |
-| trim_reach | within 0.5 % | +0.124 % (code 124; fast at code 4, +0.117 %) | slow | met |
-| trim_reach_mismatch | within 0.5 % | +0.149 % | tt, sample 7 | met |
-| step_min | 0.1 % or more | 0.305 % | slow | met |
-| step_max | 0.4 % or less | 0.3993 % | fast | met |
-| step_min_mismatch | 0.1 % or more | 0.262 % | tt, sample 8 | met |
-| step_max_mismatch | 0.4 % or less | 0.381 % | tt, sample 6 | met |
-| drift | within 3 % | -2.16 % | slow | met |
-| drift_temp_stretch (stretch) | within 1.5 % | -0.32 % | tt | met |
-| saturation | 50 mV or more | 66.5 mV (XM1 at code 0; 69.8 mV, XMN at code 127) | slow | met |
-| first_edge | 2 us or less | 1.03 us | slow | met |
-| powerup | 2 us or less | 0.25 us | tt | met |
-| loop_stability | 45 deg or more | 48.9 deg (code 127) | fast | met |
-| supply_current | 80 uA or less | 64.5 uA | tt | met |
-| jitter | 0.1 % or less | not built | | pending |
-| model_agreement | within 1 % | not built | | pending |
-| logic_bench, logic_reset | 0 | not built | | pending |
-| flow_slack_slow, flow_slack_fast, flow_violations | 0 or more, 0 | not built | | pending |
-| core_area (reported) | | core drawn, not judged yet | | |
-| step_max_extracted (drawn core) | 0.4 % or less | 0.3993 % on the schematic | fast | pending |
+| Row | Limit | Schematic | Extracted | Where | Status |
+|---|---|---|---|---|---|
+| freq_trimmed | within 0.5 % | -0.009 % (code 66) | +0.001 % (code 67) | tt | met |
+| duty_cycle | 45 to 55 % | 52.64 % | 50.11 % | fast | met |
+| trim_reach | within 0.5 % | +0.124 % (code 124) | +0.103 % (code 125; fast at code 5, -0.078 %) | slow | met |
+| trim_reach_mismatch | within 0.5 % | +0.149 % | +0.137 % | tt, sample 3 | met |
+| step_min | 0.1 % or more | 0.305 % | 0.305 % | slow | met |
+| step_max | 0.4 % or less | 0.3993 % | 0.3993 % | fast | met |
+| step_min_mismatch | 0.1 % or more | 0.262 % | 0.237 % | tt, sample 7 | met |
+| step_max_mismatch | 0.4 % or less | 0.381 % | 0.380 % | tt, sample 7 | met |
+| drift | within 3 % | -2.16 % | -1.50 % at fast, slow not run (pending) | fast | pending |
+| drift_temp_stretch (stretch) | within 1.5 % | -0.32 % | -0.20 % | tt | met |
+| saturation | 50 mV or more | 66.5 mV | 66.5 mV | slow | met |
+| first_edge | 2 us or less | 1.03 us | 1.09 us | slow | met |
+| powerup | 2 us or less | 0.25 us | 0.27 us | slow | met |
+| loop_stability | 45 deg or more | 48.9 deg | 47.4 deg (code 127) | fast | met at tt and fast, slow see below |
+| supply_current | 80 uA or less | 64.5 uA | 62.6 uA | tt | met |
+| jitter | 0.1 % or less | not built | not built | | pending |
+| model_agreement | within 1 % | not built | not built | | pending |
+| logic_bench, logic_reset | 0 | not built | not built | | pending |
+| flow_slack_slow, flow_slack_fast, flow_violations | 0 or more, 0 | not built | not built | | pending |
+| core_area (stretch) | reported | | 155,676 um2 | | reported |
+| step_max_extracted (signoff/vtoi.toml) | 0.4 % or less | 0.3993 % | 0.3993 % on Magic's extraction | fast | met |
 
-Every figure above comes from the schematic. The specification sets freq_trimmed and the stretch row on the extracted core, which is drawn (section 7) but not yet judged. The project's own rows are in signoff/wentrim.toml. Among them the frequency spreads by 0.597 % sigma over ten mismatch samples at code 66 (limit 0.6 %), the comparator's threshold by 0.66 mV, the OTA offset by 0.57 mV and the mirror error by 0.16 %. Five own rows miss and stand in signoff/pending with their causes: the comparator delay (6.15 ns at tt against 6 ns, and 6.35 ns at slow against the window of 5.7 to 6.3 ns), the charge-path noise (84.5 ps against 80 ps), a reference that ramps in within 1 us (periods 35 % long at fast), and a reference lost while running (periods up to 92 % short before the latch stops the clock). doc/records.rst keeps the design-review runs (R x C spread, steps, noise, comparator delay, crossings and the trim search with mismatch at slow and fast).
+In that run signoff/vtoi.toml ended SIGNOFF PASS (DRC clean, LVS 610 devices and 17 ports matched, the locked row met and the planted layout fault caught). signoff/wentrim.toml ended SIGNOFF FAIL on two runs at slow that gave no figure. The drift search stopped on a too-small timestep at 1.32 V and -40 C, and is listed in signoff/pending. The loop bench's operating point settled in the state with no current, and it now starts PB at 0.5 V; a loop run at slow after that change gives 59.5 to 64.1 deg and reproduces tt and fast (signoff sim loop at slow, tt and fast, 04:00 UTC), but no whole run of the final commit was made.
+
+The project's own rows are in signoff/wentrim.toml. On the extracted core the frequency spreads by 0.227 % sigma over ten mismatch samples at code 67 (limit 0.6 %), the comparator's threshold by 0.68 mV, the OTA offset by 0.39 mV and the mirror error by 0.34 %. The comparator delay is 5.93 ns at tt and 5.78 to 6.17 ns over the three processes at 27 C and 1.2 V, with 11.3 uA for each comparator. Three own rows miss and stand in signoff/pending with their causes: the charge-path noise (85.1 ps against 80 ps), a reference that ramps in within 1 us (periods 39 % long at fast), and a reference lost while running (periods up to 78 % short before the latch stops the clock). doc/records.rst keeps the design-review runs (R x C spread, steps, noise, comparator delay, crossings, the trim search with mismatch at slow and fast, and the frequency spread by block).
 
 ## 4. Use
 
 Two commands do the set-up on a fresh machine.
 
-- `make sim CODE=66` runs the oscillator at tt at one trim code and prints frequency, duty cycle and supply current (`CORNER=slow` or `fast` for the other corners).
+- `make sim CODE=67` runs the oscillator at tt at one trim code and prints frequency, duty cycle and supply current (`CORNER=slow` or `fast` for the other corners).
 - `make check` runs the project's tests and then `signoff run` whole on each configuration in signoff/.
 
 `.ci/run` installs the Python packages of requirements.txt and runs `make check`.
@@ -91,17 +93,18 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 
 ## 5. Simulation time
 
-One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine (`make sim`, ngspice with one thread). A `.ci/run` on a clean clone of main (the run of 2026-12-25 that started at 21:31 UTC, with the figures of the results table) took 58 minutes on 8 cores, 3323 s of it in the spec check of `signoff run`, while a two-core trim run with mismatch samples shared the machine. That is far over the aim of 30 minutes, and the CPU minutes of the run were not measured. The table below lists the transients of one run.
+One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine on the schematic (`make sim`, ngspice with one thread), and about a minute on the reduced extraction of the core. The `.ci/run` on a clean clone of main that started at 02:57 UTC on 2026-12-26 took 59 minutes 42 seconds on 8 cores and 469 CPU-minutes (7.8 cores busy on average), with nothing else running. Its spec check of signoff/wentrim.toml took 3556 s, and signoff/vtoi.toml ran beside it (1935 s of spec check, the dac bench on Magic's extraction). That is about twice the aim of 30 minutes. The table below lists the transients of one run.
 
 | Bench | Transients | Of about |
 |---|---|---|
-| trim | 3 corners and 10 samples at tt, 8 or 9 codes each | 2.8 us |
-| drift | 3 corners, a trim of 8 or 9 codes and 9 points each | 2.8 us |
+| trim | 3 corners and 10 samples at tt, 7 to 9 codes each | 3.0 us |
+| drift | 3 corners, a trim of 7 to 9 codes and 9 points each | 3.0 us |
 | dac | 3 corners, 10 samples and 12 supply and temperature points, one stepped run each | 192 us of the core alone |
-| comp | 3 corners, 3 processes at 27 C and 1.2 V, and 10 samples | 0.56 us of three ramp cores |
+| comp | 3 corners, 3 processes at 27 C and 1.2 V, and 10 samples, each with two slope calibration passes | 3 x 0.56 us of three ramp cores |
 | modes | 3 corners, 11 runs each | 2.5 to 12.5 us |
 | osc, supply, startup, headroom | 3 corners each, osc also 10 samples (headroom at slow, two codes) | 2.2 to 3.6 us |
 | powerup | 3 corners | 12.5 us |
+| dac of signoff/vtoi.toml | 3 corners on Magic's extraction, about 30 minutes each | 192 us of the core alone |
 
 A run that stops early or prints an ngspice error fails its check. The oscillator rig sets trtol=1, because with the default about one whole-circuit transient in four stopped on a too-small timestep (doc/failures.rst, section 1.5).
 
