@@ -81,3 +81,8 @@ The trim search and the osc bench took the period over three cycles from the sec
 ----------------------------------------------------------
 
 Magic's extraction of vtoi has a device for each finger, the shorted dummies and about 8,700 coupling capacitors, and a 2.8 us whole-circuit transient on it took about 5 minutes against 1 minute on the schematic, so the trim search at slow passed its 30-minute limit. The macro's benches now use a reduced copy (layout/reduce.py): couplings under 1 fF are grounded at both ends, dummies are dropped and equal fingers are merged with m. That run takes about 1 minute and its settled frequency at tt and code 64 is within 0.001 % of Magic's netlist. A first version merged the fingers with ng, and the model then read 0.3 % higher. The locked row of the drawn core runs on Magic's own netlist.
+
+1.16 Loop and drift runs at slow on the extracted core
+------------------------------------------------------
+
+In the clean-clone run on the extracted core, two runs at slow gave no figure. The loop bench's operating point settled in the self-biased state with no current at both codes (loop gain -156 dB), although VR and the feedback node started at 0.25 V. Starting PB at 0.5 V as well keeps it in the running state, with 59.5 to 64.1 deg at slow and unchanged figures at tt and fast. The drift search stopped at 1.32 V and -40 C on a too-small timestep at VREF. That run goes through with half the maximum step (4.0030 MHz) or with trapezoidal integration (4.0030 MHz), so a whole-circuit run that stops this way is run once more with a 0.5 ns maximum step.

@@ -144,7 +144,19 @@ class Setup:
             f"wrdata {data_path} {' '.join(vectors)}",
             ".endc",
         ])
-        self._ngspice(name, title, circuit + "\n" + control, timeout)
+        try:
+            self._ngspice(name, title, circuit + "\n" + control, timeout)
+        except SimulationError:
+            # One whole-circuit run on the extracted core (slow, 1.32 V, -40 C)
+            # stopped on a too-small timestep at VREF. With half the maximum
+            # step it runs through, and the frequency agrees within 0.001 %
+            # with a run in trapezoidal integration.
+            log = (self.folder / f"{name}.log").read_text()
+            if not re.search(r"timestep too small", log, re.I):
+                raise
+            print(f"{name}: timestep too small, run again with a 0.5 ns maximum step")
+            control = control.replace(f"tran 1n {stop_s} 0 1n", f"tran 1n {stop_s} 0 0.5n")
+            self._ngspice(name, title, circuit + "\n" + control, timeout)
         data = read_data(data_path, vectors)
         check_end(name, data["scale"], stop_s)
         return data
