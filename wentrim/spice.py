@@ -134,18 +134,21 @@ class Setup:
         data_path = self.folder / f"{name}.dat"
         if data_path.exists():
             data_path.unlink()
-        control = "\n".join([
-            ".control",
-            "set num_threads=1",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=9",
-            f"tran 1n {stop_s} 0 1n",
-            f"wrdata {data_path} {' '.join(vectors)}",
-            ".endc",
-        ])
+
+        def control(max_step):
+            return "\n".join([
+                ".control",
+                "set num_threads=1",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                "option numdgt=9",
+                f"tran 1n {stop_s} 0 {max_step}",
+                f"wrdata {data_path} {' '.join(vectors)}",
+                ".endc",
+            ])
+
         try:
-            self._ngspice(name, title, circuit + "\n" + control, timeout)
+            self._ngspice(name, title, circuit + "\n" + control("1n"), timeout)
         except SimulationError:
             # One whole-circuit run on the extracted core (slow, 1.32 V, -40 C)
             # stopped on a too-small timestep at VREF. With half the maximum
@@ -155,8 +158,7 @@ class Setup:
             if not re.search(r"timestep too small", log, re.I):
                 raise
             print(f"{name}: timestep too small, run again with a 0.5 ns maximum step")
-            control = control.replace(f"tran 1n {stop_s} 0 1n", f"tran 1n {stop_s} 0 0.5n")
-            self._ngspice(name, title, circuit + "\n" + control, timeout)
+            self._ngspice(name, title, circuit + "\n" + control("0.5n"), timeout)
         data = read_data(data_path, vectors)
         check_end(name, data["scale"], stop_s)
         return data
