@@ -70,19 +70,19 @@ The comp bench set its charge currents as the slope times 4.7 pF, and its compar
 1.13 Charge buses coupled into the timing capacitors
 ----------------------------------------------------
 
-In the first drawn core the mirror's IA and IB buses ran 0.4 um apart, and their extracted wiring (76 and 71 fF, 31 fF of it between the two buses) added to the 4.36 pF timing capacitors. On the extracted core the frequency at code 66 and tt fell by 1.7 %, and the trim search at slow went to code 126 and ended at -0.73 % when it ran out of time. The buses are now 1.6 um apart, which leaves 55.5 and 50.4 fF, and the slow corner trims at code 126 with room to spare (signoff sim trim at slow on the extracted core).
+In the first drawn core the mirror's IA and IB buses ran 0.4 um apart, and their extracted wiring (76 and 71 fF, 31 fF of it between the two buses) added to the 4.36 pF timing capacitors. On the extracted core the frequency at code 66 and tt fell by 1.7 %, and the trim search at slow went to code 126 and ended at -0.73 % when it ran out of time (signoff sim osc and trim on Magic's netlist, runs between 00:50 and 01:35 UTC on 2026-12-26). The buses are now 1.6 um apart, which leaves 55.5 and 50.4 fF. In the clean-clone run of 02:57 UTC the slow corner trims at code 125 (+0.103 %).
 
 1.14 Frequency read before the mirror had settled
 -------------------------------------------------
 
-The trim search and the osc bench took the period over three cycles from the second rising edge of CLK. On the extracted core at tt and code 64 the cycles after start-up run at 4.017, 3.979, 3.977 and 3.976 MHz, so that window read 0.38 % fast, more than a trim step. Both now skip three edges, which reads within 0.01 % of the settled frequency, and the trim transient is 3.0 us long.
+The trim search and the osc bench took the period over three cycles from the second rising edge of CLK. On the extracted core at tt and code 64 the cycles after start-up run at 4.017, 3.979, 3.977 and 3.976 MHz (trim search at tt, 02:19 UTC on 2026-12-26), so that window read 0.38 % fast, more than a trim step. Both now skip three edges, which reads within 0.01 % of the settled frequency, and the trim transient is 3.0 us long.
 
 1.15 Extracted core too slow for the whole-circuit benches
 ----------------------------------------------------------
 
-Magic's extraction of vtoi has a device for each finger, the shorted dummies and about 8,700 coupling capacitors, and a 2.8 us whole-circuit transient on it took about 5 minutes against 1 minute on the schematic, so the trim search at slow passed its 30-minute limit. The macro's benches now use a reduced copy (layout/reduce.py): couplings under 1 fF are grounded at both ends, dummies are dropped and equal fingers are merged with m. That run takes about 1 minute and its settled frequency at tt and code 64 is within 0.001 % of Magic's netlist. A first version merged the fingers with ng, and the model then read 0.3 % higher. The locked row of the drawn core runs on Magic's own netlist.
+Magic's extraction of vtoi has a device for each finger, the shorted dummies and about 8,700 coupling capacitors, and a 2.8 us whole-circuit transient on it took about 5 minutes against 1 minute on the schematic, so the trim search at slow passed its 30-minute limit. The macro's benches now use a reduced copy (layout/reduce.py): couplings under 1 fF are grounded at both ends, dummies are dropped and equal fingers are merged with m. That run takes about 1 minute and its settled frequency at tt and code 64 is within 0.001 % of Magic's netlist (the code-64 deck of the trim search run on both netlists, 02:30 to 02:37 UTC on 2026-12-26). A first version merged the fingers with ng, and the model then read 0.3 % higher. The locked row of the drawn core runs on Magic's own netlist.
 
 1.16 Loop and drift runs at slow on the extracted core
 ------------------------------------------------------
 
-In the clean-clone run on the extracted core, two runs at slow gave no figure. The loop bench's operating point settled in the self-biased state with no current at both codes (loop gain -156 dB), although VR and the feedback node started at 0.25 V. Starting PB at 0.5 V as well keeps it in the running state, with 59.5 to 64.1 deg at slow and unchanged figures at tt and fast. The drift search stopped at 1.32 V and -40 C on a too-small timestep at VREF. That run goes through with half the maximum step (4.0030 MHz) or with trapezoidal integration (4.0030 MHz), so a whole-circuit run that stops this way is run once more with a 0.5 ns maximum step.
+In the clean-clone run of 02:57 UTC on 2026-12-26 on the extracted core, two runs at slow gave no figure. The loop bench's operating point settled in the self-biased state with no current at both codes (loop gain -156 dB), although VR and the feedback node started at 0.25 V. Starting PB at 0.5 V as well keeps it in the running state, with 59.5 to 64.1 deg at slow and unchanged figures at tt and fast (signoff sim loop, 04:00 UTC). The drift search stopped at 1.32 V and -40 C on a too-small timestep at VREF. That run goes through with half the maximum step (4.0030 MHz) or with trapezoidal integration (4.0030 MHz), so a whole-circuit run that stops this way is run once more with a 0.5 ns maximum step. The drift search at slow then gives -1.88 % (signoff sim drift at slow, 04:05 UTC). The cause at VREF was not found.
