@@ -121,9 +121,9 @@ Two parts of the circuit differ from the customer's description, because the kit
 
 The V-to-I core is drawn by layout/vtoi.py, a gdstk script that places the kit's PCells, made one at a time through the klayout module, and writes build/gds/vtoi.gds (`make gds`, which also runs the project's own check of LU.b and the wide-metal spacing rules in layout/rules.py). The mirror's input and output devices form a common-centroid array with dummies, the OTA input pair is in common centroid, the resistor rows of the main string and the three copies are interleaved with dummy units at the ends, and a substrate tie strip runs under every NMOS row. Each net has one planned Metal4 track, and every terminal drops straight to it.
 
-The drawn core is 429.9 um x 362.1 um (155,676 um2). Sign-off judges it in signoff/vtoi.toml: the kit's DRC deck finds no error, LVS matches it to the schematic of vtoi, ota, mirror and rdac, and the locked row step_max_extracted runs the dac bench on Magic's extraction (capacitance only). The schematic carries no estimated wire loads inside vtoi, because the extraction gives them. The extracted wiring is about 279 fF on PB, 146 fF on PC, 80 fF on VR, 70 fF on the OTA output and 55 and 50 fF on the charge outputs IA and IB, whose buses run 1.6 um apart to keep their coupling off the timing capacitors (doc/failures.rst, section 1.13).
+The drawn core is 429.9 um x 362.1 um (155,676 um2). Sign-off judges it in signoff/vtoi.toml: the kit's DRC deck finds no error, LVS matches it to the schematic of vtoi, ota, mirror and rdac, and the locked row step_max_extracted runs the dac bench on Magic's extraction (capacitance only). The schematic carries no estimated wire loads inside vtoi, because the extraction gives them. The extracted wiring is about 279 fF on PB, 146 fF on PC, 80 fF on VR, 70 fF on the OTA output and 55 and 50 fF on the charge outputs IA and IB, whose buses run 1.6 um apart to keep their coupling off the timing capacitors (doc/failures.rst, section 1.13). These wiring figures come from the extractions of the drawn core between 01:35 and 02:10 UTC on 2026-12-26, and the area from the clean-clone run of 02:57 UTC.
 
-The macro's configuration lists vtoi with its layout, so every row of section 3 runs on the extracted core. A whole-circuit transient on Magic's netlist takes about five times as long as on the schematic, so those benches simulate a reduced copy made by layout/reduce.py (`make extracted`): couplings under 1 fF are grounded at both ends, shorted dummies are dropped and equal fingers are merged with m. At tt and code 64 its settled frequency is within 0.001 % of Magic's netlist. Sign-off checks that the reduced netlist matches the schematic.
+The macro's configuration lists vtoi with its layout, so every row of section 3 runs on the extracted core. A whole-circuit transient on Magic's netlist takes about five times as long as on the schematic, so those benches simulate a reduced copy made by layout/reduce.py (`make extracted`): couplings under 1 fF are grounded at both ends, shorted dummies are dropped and equal fingers are merged with m. At tt and code 64 its settled frequency is within 0.001 % of Magic's netlist (doc/failures.rst, section 1.15). Sign-off checks that the reduced netlist matches the schematic.
 
 ![Drawn V-to-I core](doc/vtoi_layout.png)
 
