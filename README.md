@@ -93,7 +93,7 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 
 ## 5. Simulation time
 
-One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine on the schematic (`make sim`, ngspice with one thread), and about a minute on the reduced extraction of the core. The `.ci/run` on a clean clone of main that started at 02:57 UTC on 2026-12-26 took 59 minutes 42 seconds on 8 cores and 469 CPU-minutes (7.8 cores busy on average), with nothing else running. Its spec check of signoff/wentrim.toml took 3556 s, and signoff/vtoi.toml ran beside it (1935 s of spec check, the dac bench on Magic's extraction). That is about twice the aim of 30 minutes. The table below lists the transients of one run.
+One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine on the schematic (`make sim`, ngspice with one thread), and 1 to 1.3 minutes on the reduced extraction of the core (trim searches of 02:38 UTC on 2026-12-26, three at once). The `.ci/run` on a clean clone of main that started at 02:57 UTC on 2026-12-26 took 59 minutes 42 seconds on 8 cores and 469 CPU-minutes (7.8 cores busy on average), with nothing else running. Its spec check of signoff/wentrim.toml took 3556 s, and signoff/vtoi.toml ran beside it (1935 s of spec check, the dac bench on Magic's extraction). That is about twice the aim of 30 minutes. The table below lists the transients of one run.
 
 | Bench | Transients | Of about |
 |---|---|---|
