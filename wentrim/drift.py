@@ -4,7 +4,7 @@
 import sys
 
 from . import measure, oscillator
-from .spice import Setup
+from .spice import Setup, in_parallel
 from .trim import trim
 
 SUPPLIES = (1.08, 1.2, 1.32)
@@ -12,15 +12,24 @@ TEMPERATURES = (-40, 27, 125)
 
 
 def drift(setup):
-    """Trim at 27 C and 1.2 V, then the error at every supply and temperature."""
+    """Trim at 27 C and 1.2 V, then the error at every supply and temperature.
+
+    The trim point itself is the last run of the search, so it is not run
+    again. The other points run side by side, each in its own folder.
+    """
     code, trimmed_hz, _ = trim(setup.at(vdd=1.2, temp=27), "drift_trim")
-    errors = {}
-    for vdd in SUPPLIES:
-        for temp in TEMPERATURES:
-            point = setup.at(vdd=vdd, temp=temp)
-            hertz, _ = oscillator.frequency(point, code, f"drift_{vdd}V_{temp}C")
-            errors[(vdd, temp)] = oscillator.error_percent(hertz)
-    return code, trimmed_hz, errors
+    points = [(vdd, temp) for vdd in SUPPLIES for temp in TEMPERATURES if (vdd, temp) != (1.2, 27)]
+
+    def error_at(vdd, temp):
+        name = f"drift_{vdd}V_{temp}C"
+        hertz, _ = oscillator.frequency(setup.at(vdd=vdd, temp=temp).within(name), code, name)
+        return oscillator.error_percent(hertz)
+
+    found = in_parallel([lambda point=point: error_at(*point) for point in points])
+    errors = dict(zip(points, found))
+    errors[(1.2, 27)] = oscillator.error_percent(trimmed_hz)
+    return code, trimmed_hz, {(vdd, temp): errors[(vdd, temp)]
+                              for vdd in SUPPLIES for temp in TEMPERATURES}
 
 
 def main():

@@ -2,9 +2,10 @@
 # modes.py  reference, enable and supply mode cases, command bench
 # ======================================================================
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from . import measure, oscillator
-from .spice import Setup
+from .spice import WORKERS, Setup, in_parallel
 
 CODE = 64
 REFERENCE = 0.25
@@ -52,7 +53,7 @@ def reference_late(setup, settled):
     source = f"VREFS vref_src 0 pwl(0 0 1u 0 2u {REFERENCE})"
     times, clock = run(setup, "mode_vref_late", 5e-6, vref_source=source)
     _, period_list = periods(times, clock, setup.vdd() / 2)
-    return worst_deviation(period_list[1:], settled)
+    return worst_deviation(period_list[1:], settled())
 
 
 def reference_lost(setup, settled):
@@ -61,9 +62,9 @@ def reference_lost(setup, settled):
     times, clock = run(setup, "mode_vref_lost", 4e-6, vref_source=source)
     rises, period_list = periods(times, clock, setup.vdd() / 2)
     late = [t for t in rises if t > 2.5e-6]
-    fast = [p for p in period_list if p < settled]
-    shortest = min(fast, default=settled)
-    return (shortest / settled - 1) * 100, len(late)
+    fast = [p for p in period_list if p < settled()]
+    shortest = min(fast, default=settled())
+    return (shortest / settled() - 1) * 100, len(late)
 
 
 def enable_stop(setup, settled):
@@ -76,7 +77,7 @@ def enable_stop(setup, settled):
     times, clock = run(setup, "mode_en_stop", fall_at + 1.5e-6, disable_s=fall_at)
     rises = measure.crossings(times, clock, setup.vdd() / 2, "rise")
     falls = measure.crossings(times, clock, setup.vdd() / 2, "fall")
-    return last_high_share(rises, falls, fall_at, settled)
+    return last_high_share(rises, falls, fall_at, settled())
 
 
 def last_high_share(rises, falls, fall_at, settled):
@@ -103,19 +104,21 @@ def latch_states(setup, settled):
     Returns the latest first edge after enable, in us, and the worst
     deviation of the following periods from the settled one.
     """
-    latest, worst = 0.0, 0.0
-    for phase_a, phase_b in ((1, 0), (0, 1), (1, 1), (0, 0)):
+    def state(phase_a, phase_b):
         levels = {"xdut.ia": 0.5, "xdut.ib": 0.5, "xdut.xlat.running": 0.0,
                   "xdut.xlat.phase_a": phase_a * setup.vdd(),
                   "xdut.xlat.phase_b": phase_b * setup.vdd()}
         extra = ".ic " + " ".join(f"v({node})={value}" for node, value in levels.items())
-        times, clock = run(setup, f"mode_state_{phase_a}{phase_b}", 2.8e-6, extra=extra)
+        name = f"mode_state_{phase_a}{phase_b}"
+        times, clock = run(setup.within(name), name, 2.8e-6, extra=extra)
         rises, period_list = periods(times, clock, setup.vdd() / 2)
         if len(period_list) < 3:
             raise measure.MeasureError(f"state {phase_a}{phase_b}: {len(rises)} edges")
-        latest = max(latest, (rises[0] - oscillator.ENABLE_S) * 1e6)
-        worst = measure.worst_error([worst, worst_deviation(period_list[1:], settled)])
-    return latest, worst
+        return (rises[0] - oscillator.ENABLE_S) * 1e6, worst_deviation(period_list[1:], settled())
+
+    cases = in_parallel([lambda phases=phases: state(*phases)
+                         for phases in ((1, 0), (0, 1), (1, 1), (0, 0))])
+    return max(first for first, _ in cases), measure.worst_error([dev for _, dev in cases])
 
 
 def supply_dwell(setup, settled):
@@ -125,23 +128,41 @@ def supply_dwell(setup, settled):
     rises, period_list = periods(times, clock, setup.vdd() / 2, after=10e-6)
     if len(period_list) < 3:
         raise measure.MeasureError(f"supply dwell: {len(rises)} edges after the ramp")
-    return (rises[0] - 10e-6) * 1e6, worst_deviation(period_list[1:], settled)
+    return (rises[0] - 10e-6) * 1e6, worst_deviation(period_list[1:], settled())
 
 
 def main():
     setup = Setup.from_environment()
-    settled, _, _ = settled_period(setup)
-    print(f"settled_period_ns = {settled * 1e9:.3f}")
-    print(f"vref_missing_edges = {reference_missing(setup)}")
-    print(f"vref_late_dev_pct = {reference_late(setup, settled):.3f}")
-    shortest, late_edges = reference_lost(setup, settled)
+
+    # The cases run side by side, each in its own folder, and wait for
+    # the settled period only once their own run has ended.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        settled_run = pool.submit(settled_period, setup.within("settled"))
+
+        def settled():
+            return settled_run.result()[0]
+
+        cases = {
+            "missing": lambda: reference_missing(setup.within("missing")),
+            "late": lambda: reference_late(setup.within("late"), settled),
+            "lost": lambda: reference_lost(setup.within("lost"), settled),
+            "enable": lambda: enable_stop(setup.within("enable"), settled),
+            "dwell": lambda: supply_dwell(setup.within("dwell"), settled),
+        }
+        running = {name: pool.submit(case) for name, case in cases.items()}
+        states = latch_states(setup, settled)
+    found = {name: future.result() for name, future in running.items()}
+
+    print(f"settled_period_ns = {settled() * 1e9:.3f}")
+    print(f"vref_missing_edges = {found['missing']}")
+    print(f"vref_late_dev_pct = {found['late']:.3f}")
+    shortest, late_edges = found["lost"]
     print(f"vref_lost_fast_pct = {shortest:.3f}")
     print(f"vref_lost_edges = {late_edges}")
-    share, extra_edges = enable_stop(setup, settled)
+    share, extra_edges = found["enable"]
     print(f"en_stop_last_high_pct = {share:.2f}")
     print(f"en_stop_extra_edges = {extra_edges}")
-    for label, case in (("state", latch_states), ("dwell", supply_dwell)):
-        first, deviation = case(setup, settled)
+    for label, (first, deviation) in (("state", states), ("dwell", found["dwell"])):
         print(f"{label}_first_edge_us = {first:.3f}")
         print(f"{label}_dev_pct = {deviation:.3f}")
     return 0

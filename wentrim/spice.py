@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,6 +74,10 @@ class Setup:
             raise SimulationError("the header sets no temperature")
         return float(found[-1])
 
+    def within(self, name):
+        """The same setup working in a folder of its own."""
+        return Setup(self.header, self.netlist, self.folder / name)
+
     def at(self, vdd=None, temp=None):
         """The same setup at another supply or temperature."""
         header = self.header
@@ -107,7 +112,9 @@ class Setup:
         spiceinit = self.folder / ".spiceinit"
         if not spiceinit.exists():
             kit_init = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-            spiceinit.write_text(kit_init.read_text())
+            written = spiceinit.with_name(f".spiceinit.{os.getpid()}.{name}")
+            written.write_text(kit_init.read_text())
+            written.replace(spiceinit)
         environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), ROOT=str(ROOT))
         try:
             result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=self.folder,
@@ -162,6 +169,20 @@ class Setup:
         data = read_data(data_path, vectors)
         check_end(name, data["scale"], stop_s)
         return data
+
+
+# Whole-circuit runs that a bench can run side by side; each takes one core.
+WORKERS = 4
+
+
+def in_parallel(jobs, workers=WORKERS):
+    """Run the callables a few at a time; return their results in order.
+
+    A failed job raises its error here, after the others have ended.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job) for job in jobs]
+    return [future.result() for future in futures]
 
 
 def read_values(text, names):

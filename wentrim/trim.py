@@ -8,12 +8,16 @@ from .spice import Setup
 
 
 def trim(setup, label="trim"):
-    """Search the code on transistors; return code, frequency and all codes run."""
+    """Search the code on transistors; return code, frequency and all codes run.
+
+    The predicted search ends on the code of the logic's binary search,
+    with about half the whole-circuit runs.
+    """
     def frequency_of(code):
         hertz, _ = oscillator.frequency(setup, code, f"{label}_code{code}")
         return hertz
 
-    return search.binary_search(frequency_of, oscillator.TARGET_HZ)
+    return search.predicted_search(frequency_of, oscillator.TARGET_HZ)
 
 
 def main():
