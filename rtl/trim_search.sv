@@ -1,6 +1,7 @@
 // =============================================================================
 // trim_search.sv  binary trim search against a reference window
 // =============================================================================
+`timescale 1ns / 1ps
 
 module trim_search (
     input  logic        clk_ref,
@@ -127,7 +128,9 @@ module trim_search (
     logic [16:0] final_high;
     logic        nearer_high;
 
-    assign window_end   = (timer == window - 16'd1);
+    // Compared with >= so that a window input lowered during a count still
+    // ends the window instead of running the timer through 65536 cycles.
+    assign window_end   = ({1'b0, timer} + 17'd1 >= {1'b0, window});
     assign out_of_range = ({count_read, 1'b0} < {2'b00, target})
                        || (count_read > {target, 1'b0});
     assign kept         = (count_read <= {1'b0, target});
