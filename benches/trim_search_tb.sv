@@ -210,6 +210,13 @@ module trim_search_tb;
         run_case("twice target",  67.0, 2.2);
         run_case("under half",    67.0, 0.45);
 
+        // Runaway oscillator past the 17-bit count
+        window = 16'd15000;
+        target = 16'd60000;
+        run_case("count overflow", 67.0, 3.5);
+        window = 16'd512;
+        target = 16'd2048;
+
         // Reference 25 times the oscillator
         ref_hz = 100.0e6;
         window = 16'd51200;

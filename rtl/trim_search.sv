@@ -140,9 +140,10 @@ module trim_search (
     assign final_high   = (trim == code) ? count_high : count_read;
     assign nearer_high  = distance(final_high, target) < distance(final_low, target);
 
-    // The range check applies to every window. The trim range spans about
-    // 1.56 in frequency, so a working oscillator stays well inside half to
-    // twice the target at any code and only a broken one is rejected.
+    // The range check applies to every window. The whole trim range spans a
+    // frequency ratio of about 1.56, so a working oscillator stays well
+    // inside half to twice the target at any code and only a broken one is
+    // rejected.
     always_ff @(posedge clk_ref or negedge ref_rst_n)
         if (!ref_rst_n) begin
             state        <= IDLE;
@@ -180,6 +181,9 @@ module trim_search (
                 // Count over one window
                 COUNT: begin
                     timer <= timer + 16'd1;
+
+                    // Only a rising flag answers. A flag left high by an
+                    // oscillator that stopped in an earlier search does not.
                     if (active_ref && !active_last)
                         answered <= 1'b1;
                     if (window_end) begin
@@ -252,8 +256,6 @@ module trim_search (
                         fail  <= 1'b1;
                     end
                 end
-
-                default: state <= IDLE;
             endcase
         end
 

@@ -89,7 +89,9 @@ Two commands do the set-up on a fresh machine.
 
 `.ci/run` installs the Python packages of requirements.txt and runs `make check`.
 
-The project needs the sign-off command `signoff`, installed on the machine, together with ngspice and the IHP SG13G2 kit under $PDK_ROOT. The last line of a sign-off run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+`python3 -m wentrim.logic` runs the testbench of the trim search (rtl/trim_search.sv) around an oscillator model, and its reset test, in Icarus Verilog in about 8 s (folder build/logic).
+
+The project needs the sign-off command `signoff`, installed on the machine, together with ngspice, Icarus Verilog (iverilog and vvp) and the IHP SG13G2 kit under $PDK_ROOT. The last line of a sign-off run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 ## 5. Simulation time
 
