@@ -41,6 +41,27 @@ module trim_search_tb;
     int failures = 0;
 
     // -------------------------------------------------------------------------
+    // Trim steps
+    // -------------------------------------------------------------------------
+
+    // A search moves the trim by 64 codes at most, the largest step being
+    // to the middle code at start or on a fail. A larger step is a code
+    // wrapped past 127 or below 0.
+    localparam int LARGEST_STEP = 64;
+
+    int         largest_step = 0;
+    logic [6:0] trim_before  = 7'(MID_CODE);
+
+    always @(trim)
+        if (!$isunknown(trim)) begin
+            if (trim > trim_before && int'(trim - trim_before) > largest_step)
+                largest_step = int'(trim - trim_before);
+            if (trim < trim_before && int'(trim_before - trim) > largest_step)
+                largest_step = int'(trim_before - trim);
+            trim_before = trim;
+        end
+
+    // -------------------------------------------------------------------------
     // Expected result from the frequency law
     // -------------------------------------------------------------------------
 
@@ -93,16 +114,19 @@ module trim_search_tb;
     task automatic check_outputs(input string name, input int want_trim,
                                  input bit want_done, input bit want_fail);
         bit good;
-        good = (trim === want_trim[6:0]) && (done === want_done) && (fail === want_fail);
-        if (trim !== want_trim[6:0]) failures++;
-        if (done !== want_done)      failures++;
-        if (fail !== want_fail)      failures++;
-        $display("case %-18s trim %3d (expected %3d)  done %b (%b)  fail %b (%b)  %s",
-                 name, trim, want_trim, done, want_done, fail, want_fail,
+        good = (trim === want_trim[6:0]) && (done === want_done) && (fail === want_fail)
+               && (largest_step <= LARGEST_STEP);
+        if (trim !== want_trim[6:0])        failures++;
+        if (done !== want_done)             failures++;
+        if (fail !== want_fail)             failures++;
+        if (largest_step > LARGEST_STEP)    failures++;
+        $display("case %-18s trim %3d (expected %3d)  done %b (%b)  fail %b (%b)  step %3d  %s",
+                 name, trim, want_trim, done, want_done, fail, want_fail, largest_step,
                  good ? "pass" : "FAIL");
     endtask
 
     task automatic pulse_start();
+        largest_step = 0;
         @(negedge clk_ref) start = 1'b1;
         @(negedge clk_ref) start = 1'b0;
     endtask
