@@ -36,7 +36,9 @@ VIB   ib 0 0.125
 * the next step. An operating point per code was tried first: with some
 * mismatch samples it fell back to source stepping and landed on wrong
 * states at a few codes.
-.option method=gear trtol=1
+* Truncation control stays at its default: the currents are read once
+* settled, and trtol=1 gave the same 128 currents at fast in 40 % more time.
+.option method=gear
 .tran 10n 192u
 
 .control
