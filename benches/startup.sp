@@ -18,5 +18,8 @@ meas tran t_enable when v(en)=$&half rise=1
 meas tran t_edge when v(clk)=$&high rise=1
 let first_edge_us = (t_edge-t_enable)*1e6
 echo "first_edge_us = $&first_edge_us"
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(en) v(clk) v(xdut.ia) v(xdut.ib)
 .endc
 .end

@@ -30,7 +30,7 @@ The plan was read against the specification by reviewers with no part in it, and
      - At 1 pF and 2 uA the mirror noise alone gives 0.13 % cycle-to-cycle jitter.
      - serious
      - C x VREF of about 1.2 pC (4.36 pF and the parasitics of the ramp node at 0.25 V), comparator noise budget 0.15 mV since the review of the first cut (C3 in section 2).
-     - own row comp_noise; the model's jitter row is pending with the model
+     - own row comp_noise; jitter (model, from .noise)
    * - B4
      - A 2 ns comparator delay is out of reach at a 2 mV/ns ramp.
      - serious
@@ -54,8 +54,8 @@ The plan was read against the specification by reviewers with no part in it, and
    * - B8
      - The trim search hangs or reports success with a stopped oscillator.
      - serious
-     - Fail output, clk_ref timeout, synchronised stopped flag, saturating counter.
-     - the logic bench, not built yet (pending)
+     - Fail output, clk_ref timeout, synchronised stopped flag, saturating counter, no code past 127, counts outside half to twice the target rejected (rtl/trim_search.sv).
+     - logic_bench (cases: oscillator stopped from the start and after bit 3, twice and under half the target, counter overflow, clk_ref 25 times faster than osc_clk, reset in mid-search), logic_reset, and the planted fault count_wraps
    * - B9
      - A 0.2 % mirror match target breaks the headroom or the start-up.
      - serious
