@@ -5,7 +5,7 @@ PYTHON ?= python3
 CODE   ?= 67
 CORNER ?= tt
 
-.PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds extracted
+.PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds extracted plots
 
 all: netlists
 
@@ -58,3 +58,9 @@ crossings: netlists
 trim-samples: netlists
 	signoff sim signoff/wentrim.toml trim --corner slow,fast --samples 10 \
 		--out build/signoff/trim_samples
+
+# Datasheet curves from the spec folder of a whole sign-off run
+RUN_LABEL ?= $(error name the run, for example RUN_LABEL="run of 08:10 UTC, commit abc1234")
+
+plots:
+	$(PYTHON) scripts/plots.py --spec build/signoff/wentrim/spec --label "$(RUN_LABEL)"
