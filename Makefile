@@ -5,7 +5,7 @@ PYTHON ?= python3
 CODE   ?= 67
 CORNER ?= tt
 
-.PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds extracted
+.PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds extracted flow
 
 all: netlists
 
@@ -27,6 +27,9 @@ extracted: gds
 
 tables:
 	$(PYTHON) scripts/tables.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -89,7 +89,9 @@ Two commands do the set-up on a fresh machine.
 
 `.ci/run` installs the Python packages of requirements.txt and runs `make check`.
 
-The project needs the sign-off command `signoff`, installed on the machine, together with ngspice and the IHP SG13G2 kit under $PDK_ROOT. The last line of a sign-off run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+`make flow` runs trim_search through the kit's stock OpenROAD flow (flow/run_flow.py) on two cores and prints the worst slack at the slow and fast corners and the violation count. Its run folder is build/flow.
+
+The project needs the sign-off command `signoff`, installed on the machine, together with ngspice and the IHP SG13G2 kit under $PDK_ROOT. The flow bench also needs OpenROAD-flow-scripts under $FLOW_HOME. The last line of a sign-off run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 ## 5. Simulation time
 
