@@ -89,9 +89,9 @@ Two commands do the set-up on a fresh machine.
 
 `.ci/run` installs the Python packages of requirements.txt and runs `make check`.
 
-`python3 -m wentrim.logic` runs the testbench of the trim search (rtl/trim_search.sv) around an oscillator model, and its reset test, in Icarus Verilog in about 8 s (folder build/logic).
+`python3 -m wentrim.logic` runs the testbench of the trim search (rtl/trim_search.sv) around an oscillator model, and its reset test, in Icarus Verilog in about 8 s (folder build/logic). `make flow` runs trim_search through the kit's stock OpenROAD flow (flow/run_flow.py) on two cores and prints the worst slack at the slow and fast corners and the violation count. Its run folder is build/flow.
 
-The project needs the sign-off command `signoff`, installed on the machine, together with ngspice, Icarus Verilog (iverilog and vvp) and the IHP SG13G2 kit under $PDK_ROOT. The last line of a sign-off run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs the sign-off command `signoff`, installed on the machine, together with ngspice, Icarus Verilog (iverilog and vvp), OpenROAD-flow-scripts under $FLOW_HOME and the IHP SG13G2 kit under $PDK_ROOT. The last line of a sign-off run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 ## 5. Simulation time
 
