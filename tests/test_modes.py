@@ -22,6 +22,26 @@ def test_deviation_rejects_bad_settled_period():
         modes.worst_deviation([250e-9], 0.0)
 
 
+def test_shortest_after_step_skips_earlier_periods():
+    rises = [100e-9, 325e-9, 575e-9, 700e-9, 950e-9]
+    assert modes.shortest_after(rises, 600e-9, 250e-9) == pytest.approx(-50)
+    assert modes.shortest_after(rises, 720e-9, 250e-9) == 0.0
+
+
+def test_shortest_after_step_counts_the_period_across_it():
+    rises = [100e-9, 350e-9, 475e-9]
+    assert modes.shortest_after(rises, 400e-9, 250e-9) == pytest.approx(-50)
+
+
+def test_shortest_after_step_ignores_long_periods():
+    assert modes.shortest_after([100e-9, 600e-9], 200e-9, 250e-9) == 0.0
+
+
+def test_shortest_after_step_rejects_bad_settled_period():
+    with pytest.raises(measure.MeasureError):
+        modes.shortest_after([100e-9, 350e-9], 200e-9, -1.0)
+
+
 def test_whole_last_pulse():
     rises = [100e-9, 350e-9, 600e-9]
     falls = [225e-9, 475e-9, 725e-9]

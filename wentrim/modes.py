@@ -56,15 +56,28 @@ def reference_late(setup, settled):
     return worst_deviation(period_list[1:], settled())
 
 
+def shortest_after(rises, step_s, settled):
+    """Shortest period that ends after step_s against the settled one, in percent.
+
+    Periods that end before the step are left out, because the first
+    period after start-up runs 9 to 14 % short on its own. None shorter
+    than the settled period reads 0.
+    """
+    if settled <= 0:
+        raise measure.MeasureError("settled period must be positive")
+    after = [b - a for a, b in zip(rises, rises[1:]) if b > step_s]
+    shortest = min([p for p in after if p < settled], default=settled)
+    return (shortest / settled - 1) * 100
+
+
 def reference_lost(setup, settled):
     """VREF stepped to 0 V while running: no fast clock, and CLK stops."""
-    source = f"VREFS vref_src 0 pwl(0 {REFERENCE} 1.5u {REFERENCE} 1.51u 0)"
+    step_s = 1.5e-6
+    source = f"VREFS vref_src 0 pwl(0 {REFERENCE} {step_s} {REFERENCE} {step_s + 10e-9} 0)"
     times, clock = run(setup, "mode_vref_lost", 4e-6, vref_source=source)
-    rises, period_list = periods(times, clock, setup.vdd() / 2)
-    late = [t for t in rises if t > 2.5e-6]
-    fast = [p for p in period_list if p < settled()]
-    shortest = min(fast, default=settled())
-    return (shortest / settled() - 1) * 100, len(late)
+    rises, _ = periods(times, clock, setup.vdd() / 2)
+    late = [t for t in rises if t > step_s + 1e-6]
+    return shortest_after(rises, step_s, settled()), len(late)
 
 
 def enable_stop(setup, settled):
