@@ -86,3 +86,80 @@ Magic's extraction of vtoi has a device for each finger, the shorted dummies and
 ------------------------------------------------------
 
 In the clean-clone run of 02:57 UTC on 2026-12-26 on the extracted core, two runs at slow gave no figure. The loop bench's operating point settled in the self-biased state with no current at both codes (loop gain -156 dB), although VR and the feedback node started at 0.25 V. Starting PB at 0.5 V as well keeps it in the running state, with 59.5 to 64.1 deg at slow and unchanged figures at tt and fast (signoff sim loop, 04:00 UTC). The drift search stopped at 1.32 V and -40 C on a too-small timestep at VREF. That run goes through with half the maximum step (4.0030 MHz) or with trapezoidal integration (4.0030 MHz), so a whole-circuit run that stops this way is run once more with a 0.5 ns maximum step. The drift search at slow then gives -1.88 % (signoff sim drift at slow, 04:05 UTC). The cause at VREF was not found.
+
+1.17 Clock ran while VREF ramped in or fell away
+------------------------------------------------
+
+Bias-good reads the current through the trim resistor, and that current follows VREF only as fast as the V-to-I loop and the self-biased mirror allow. With VREF ramped from 0 to 0.25 V over 1 us, starting 1 us after EN, bias-good asserted at about 40 % of VREF and each ramp then raced a rising threshold, so the periods ran up to 39.5 % long at fast. With VREF stepped to 0 V while running, VREF fell with the 40 ns of the 20 kOhm source and Cdec, but at slow the charge current did not move for about 900 ns and bias-good fell only 1 us after the step. The thresholds sank under the ramps, so the periods ran up to 78.4 % short until both comparators read high and the latch stopped. These figures come from single-case runs of the two decks on the reduced extraction at 05:55 to 06:01 UTC on 2026-12-26 (settled periods 306.69 ns at slow and 209.50 ns at fast).
+
+A filter in the threshold path cannot mend the lost case. The threshold would have to hold within 3 % for the 1 us that the current takes to fall, which needs a time constant over 30 us, and such a filter would let the threshold trail a rising VREF by far more than the late case allows. The top level now contains a reference watch (refwatch in spice/wentrim.spice) that leaves the drawn core and the threshold path as they were. It compares VREF with a copy of itself through 500 kOhm and 1 pF, in two detectors whose input pairs are sized 2 to 1, and clears bias-good at the latch while VREF is more than n UT ln 2 (18 mV at -40 C, 31 mV at 125 C) below or above the copy. A falling VREF forces CLK low within 33 ns of the step, before the next rising edge, and the high phase in progress can be cut short. A rising VREF holds CLK until the copy has caught up, which in the late case is 0.35, 0.94 and 1.83 us after the end of the ramp at fast, tt and slow.
+
+The results of the modes bench with the watch are given in the table below (signoff sim modes at tt, slow and fast, 06:12 to 06:50 UTC on 2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - mode_vref_late
+     - within 3 %
+     - +0.057 %
+     - +0.033 %
+     - +1.595 %
+   * - mode_vref_lost_fast
+     - -3 % or more
+     - 0 %
+     - 0 %
+     - 0 %
+   * - mode_vref_lost_stop
+     - 0 edges
+     - 0
+     - 0
+     - 0
+   * - mode_vref_missing
+     - 0 edges
+     - 0
+     - 0
+     - 0
+   * - mode_en_stop
+     - 45 % or more
+     - 50.02 %
+     - 50.01 %
+     - 50.10 %
+   * - mode_states_first_edge
+     - 2 us or less
+     - 0.859 us
+     - 1.103 us
+     - 0.566 us
+   * - mode_states_period
+     - within 3 %
+     - -1.052 %
+     - -0.334 %
+     - +1.788 %
+   * - mode_dwell_first_edge
+     - 2 us or less
+     - 0.194 us
+     - 0.047 us
+     - 0.073 us
+   * - mode_dwell_period
+     - within 3 %
+     - +0.009 %
+     - -0.004 %
+     - -0.025 %
+
+The watch draws about 2 uA, and the supply current at tt is 64.5 uA (signoff sim supply at tt, 07:14 UTC). The threshold path is untouched, and the settled period of the same deck moved from 306.69 to 306.64 ns at slow and from 209.50 to 209.46 ns at fast, so the frequency rose by about 0.02 %. The osc bench gives 4.0008 MHz at code 67 and tt with duty cycles of 50.00 to 50.10 %, and its ten mismatch samples at tt spread by 0.225 % sigma/mean (signoff sim osc, 06:56 to 07:12 UTC, stopped before its samples at slow and fast had run). The startup bench gives 0.85, 1.10 and 0.56 us at tt, slow and fast, and the latch bench is unchanged with 0 errors at every corner (runs of 06:50 to 06:55 UTC).
+
+CLK still leaves one pulse at fast in the late case. At 125 C the core's bias-good rests at mid-rail while VREF is near 0 V, and the comparators' fault path alone holds the latch. When VREF has risen to about 50 mV the fault path lets go before the rising detector has tripped, so one pulse leaves at 1.25 us and the clock then waits until 2.35 us. The bench leaves the first period out, so the row does not see that pulse.
+
+1.18 Reference watch with single-stage detectors
+------------------------------------------------
+
+The first version of the watch had single-stage detectors, each a PMOS pair into an NMOS mirror with an inverter behind it. The falling detector stopped CLK about 30 ns after the step at slow, with no period after the step shorter than the settled one. The rising detector failed at fast. A PMOS pair with its inputs near 0.1 V cannot pull its output above its own tail, about 0.4 V at 125 C, so the output never reached the inverter threshold. CLK started at 1.25 us, while VREF was at 0.05 V, and the worst period error was -46.1 % (single-case run of the late case at fast, 06:05 UTC on 2026-12-26). Each detector now has a second stage, an NMOS copy of the mirror diode against half a PB unit, which swings from rail to rail.
+
+1.19 Start-up period counted in the lost-reference case
+-------------------------------------------------------
+
+The lost-reference case took the shortest of all periods, including those that ended before VREF stepped to 0 V at 1.5 us. The first period after start-up runs 9 to 14 % short on its own (278.6 against 306.7 ns at slow, 180.3 against 209.5 ns at fast). Once the watch stopped CLK without a short period after the step, the case therefore read -9.2 % at slow and -14.0 % at fast from a period that ended before the step (single-case runs at 06:06 and 06:09 UTC on 2026-12-26). The row judges the periods after the step, so the case now counts only periods that end after it, and a period across the step still counts. The other mode cases already leave the first period out.
