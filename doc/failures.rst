@@ -92,7 +92,7 @@ In the clean-clone run of 02:57 UTC on 2026-12-26 on the extracted core, two run
 
 Bias-good reads the current through the trim resistor, and that current follows VREF only as fast as the V-to-I loop and the self-biased mirror allow. With VREF ramped from 0 to 0.25 V over 1 us, starting 1 us after EN, bias-good asserted at about 40 % of VREF and each ramp then raced a rising threshold, so the periods ran up to 39.5 % long at fast. With VREF stepped to 0 V while running, VREF fell with the 40 ns of the 20 kOhm source and Cdec, but at slow the charge current did not move for about 900 ns and bias-good fell only 1 us after the step. The thresholds sank under the ramps, so the periods ran up to 78.4 % short until both comparators read high and the latch stopped. These figures come from single-case runs of the two decks on the reduced extraction at 05:55 to 06:01 UTC on 2026-12-26 (settled periods 306.69 ns at slow and 209.50 ns at fast).
 
-A filter in the threshold path cannot mend the lost case. The threshold would have to hold within 3 % for the 1 us that the current takes to fall, which needs a time constant over 30 us, and such a filter would let the threshold trail a rising VREF by far more than the late case allows. The top level now contains a reference watch (refwatch in spice/wentrim.spice) that leaves the drawn core and the threshold path as they were. It compares VREF with a copy of itself through 500 kOhm and 1 pF, in two detectors whose input pairs are sized 2 to 1, and clears bias-good at the latch while VREF is more than n UT ln 2 (18 mV at -40 C, 31 mV at 125 C) below or above the copy. A falling VREF forces CLK low within 33 ns of the step, before the next rising edge, and the high phase in progress can be cut short. A rising VREF holds CLK until the copy has caught up, which in the late case is 0.35, 0.94 and 1.83 us after the end of the ramp at fast, tt and slow.
+A filter in the threshold path cannot mend the lost case. The threshold would have to hold within 3 % for the 1 us that the current takes to fall, which needs a time constant over 30 us, and such a filter would let the threshold trail a rising VREF by far more than the late case allows. The top level now contains a reference watch (refwatch in spice/wentrim.spice) that leaves the drawn core and the threshold path as they were. It compares VREF with a copy of itself through 500 kOhm and 1 pF, in two detectors whose input pairs are sized 2 to 1, and clears bias-good at the latch while VREF is more than about n UT ln 2 (18 mV at -40 C, 31 mV at 125 C) below or above the copy. A falling VREF forces CLK low within 33 ns of the step, before the next rising edge, and the high phase in progress can be cut short. A rising VREF holds CLK until the copy has caught up, which in the late case is 0.35, 0.94 and 1.83 us after the end of the ramp at fast, tt and slow.
 
 The results of the modes bench with the watch are given in the table below (signoff sim modes at tt, slow and fast, 06:12 to 06:50 UTC on 2026-12-26).
 

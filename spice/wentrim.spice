@@ -9,7 +9,7 @@
 * microsecond at slow, so it can neither hold the clock while VREF ramps
 * nor stop it when VREF falls away. Two detectors compare VREF with a
 * slow copy of itself and clear bias-good while the two differ by more
-* than n UT ln 2 (18 mV at -40 C, 31 mV at 125 C) in either direction.
+* than about n UT ln 2 (18 mV at -40 C, 31 mV at 125 C) in either direction.
 
 .subckt refwatch VDD VSS VREF PB BG BGQ
 
