@@ -218,3 +218,50 @@ The trim DAC was changed from halves to quarters to widen its range (section 2, 
      - dac bench at 1.08 and 1.32 V
 
 An enable at the VSS end lets a disabled copy float at VR, where the gate leakage of its switches flows into VR (failure 1.1 of the design failures). Each disabled copy is therefore held at VSS.
+
+4. Review of the reference watch
+================================
+
+Two mode cases of finding B7 still failed with bias-good alone, because the charge current lags VREF by up to a microsecond: a reference ramping in after EN (periods up to 39.5 % long at fast) and a reference lost while running (periods up to 78.4 % short at slow). The reference watch (refwatch in the top level) compares VREF with a copy of itself through 500 kOhm and 1 pF, and clears bias-good into the latch while the two differ by more than a built-in trip offset. Before it was merged, the change was read against the specification and the plan by a reviewer with no part in it, who ran lone kit devices and pairs but not the block. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The watch sees only slopes above its trip offset over its time constant, about 24 mV/us at slow, -40 C and 108 mV/us at fast, 125 C. A reference that ramps in over 3 us at fast starts the clock near 0.1 V with half periods estimated 5 to 14 % long, and a slow loss is left to bias-good.
+     - serious
+     - None in this version. The datasheet asks for VREF settled before EN and states the slopes that the watch sees.
+     - not covered; listed in signoff/pending (refwatch_slow_ramps)
+   * - W2
+     - The comparator threshold falls with VREF at once, and the watch trips only after VREF has fallen by its trip offset, so a loss in the last 13 to 36 ns of a ramp is estimated to let one edge out 9 to 15 % early.
+     - serious
+     - None in this version. A series resistor between the VREF pin and the threshold node, with the watch comparing the two, was suggested.
+     - mode_vref_lost_fast at one step phase only; listed in signoff/pending (refwatch_loss_phase)
+   * - W3
+     - With VREF switched on together with EN, the rising detector holds the clock for up to about 2.5 us at slow, -40 C, past the 2 us first-edge row.
+     - minor
+     - Operating condition in the datasheet: VREF applied at least 2.5 us before EN.
+     - startup bench (VREF present before EN)
+   * - W4
+     - The new nodes had no estimated wire loads.
+     - minor
+     - Wire loads on the slow copy, both detector outputs and the gate node.
+     - every whole-circuit bench
+   * - W5
+     - The detectors' pull-ups from PB sit in triode at rest and could fail the saturation row if counted as mirror devices.
+     - minor
+     - None needed: the saturation row reads the OTA, V-to-I and mirror devices of the drawn core only.
+     - headroom
+   * - W6
+     - The comments gave a time constant of 300 to 730 ns and a trip offset of 18 mV at -40 C, against 290 to 850 ns and 20 mV from lone devices.
+     - minor
+     - Comments set to the measured figures.
+     - none (comments)
+
+The fast corner also showed one CLK pulse at 1.25 us in the late-reference case, while VREF was near 50 mV and before the rising detector tripped (listed in signoff/pending as vref_late_early_pulse).

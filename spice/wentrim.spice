@@ -9,12 +9,13 @@
 * microsecond at slow, so it can neither hold the clock while VREF ramps
 * nor stop it when VREF falls away. Two detectors compare VREF with a
 * slow copy of itself and clear bias-good while the two differ by more
-* than about n UT ln 2 (18 mV at -40 C, 31 mV at 125 C) in either direction.
+* than about n UT ln 2 in either direction (20, 25 and 31 mV at -40, 27
+* and 125 C from lone pairs of the kit, about 2.3 mV sigma).
 
 .subckt refwatch VDD VSS VREF PB BG BGQ
 
 * slow copy of VREF
-XRSLOW slow    VREF   VSS   rhigh w=0.5u l=154u b=0                                                          ; 500 kOhm, 300 to 730 ns with XCSLOW over corners
+XRSLOW slow    VREF   VSS   rhigh w=0.5u l=154u b=0                                                          ; 500 kOhm, 290 to 850 ns with XCSLOW and the detector gates over corners
 XCSLOW slow    VSS    cap_cmim w=25.8u l=25.8u                                                               ; 1 pF
 
 * falling detector, fall_ok low while VREF is below the slow copy
@@ -44,6 +45,12 @@ XMGNB  upper   fall_ok lower VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.225p ad=
 XMGNC  lower   rise_ok VSS   VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.225p ad=0.225p ps=2.1u pd=2.1u       ; series stack of three
 XMQP   BGQ     bgq_bar VDD   VDD sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.3p   ad=0.3p   ps=2.6u pd=2.6u       ; minimum logic
 XMQN   BGQ     bgq_bar VSS   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.15p  ad=0.15p  ps=1.6u pd=1.6u       ; minimum logic
+
+* wiring
+XWSLOW slow    VSS    cparasitic c=10f
+XWFALL fall_ok VSS    cparasitic c=5f
+XWRISE rise_ok VSS    cparasitic c=5f
+XWGATE bgq_bar VSS    cparasitic c=5f
 
 .ends refwatch
 
