@@ -5,7 +5,8 @@ PYTHON ?= python3
 CODE   ?= 67
 CORNER ?= tt
 
-.PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds extracted
+.PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds extracted \
+	model-temperature model-yield
 
 all: netlists
 
@@ -58,3 +59,18 @@ crossings: netlists
 trim-samples: netlists
 	signoff sim signoff/wentrim.toml trim --corner slow,fast --samples 10 \
 		--out build/signoff/trim_samples
+
+# Records of the model on the reduced extraction, outside CI. Each
+# corner is one job, so make -j2 runs two at once; results go to
+# build/records.
+MODEL_CORNERS = tt slow fast
+
+model-temperature: $(addprefix model-temperature-,$(MODEL_CORNERS))
+
+model-yield: $(addprefix model-yield-,$(MODEL_CORNERS))
+
+model-temperature-%: netlists
+	$(PYTHON) -m wentrim.modelrecords temperature --corner $*
+
+model-yield-%: netlists
+	$(PYTHON) -m wentrim.modelrecords yield --corner $*
