@@ -114,7 +114,8 @@ def window(frequencies, length):
     return (numpy.sin(numpy.pi * f * length) / (numpy.pi * f)) ** 2
 
 
-def integrate(frequencies, density):
+def integrate(frequencies, density, signed=False):
+    """Trapezoidal integral of a one-sided density; signed allows a cross-spectrum."""
     f = numpy.asarray(frequencies, dtype=float)
     s = numpy.asarray(density, dtype=float)
     if f.shape != s.shape or f.size < 2:
@@ -123,7 +124,7 @@ def integrate(frequencies, density):
         raise ModelError("a spectrum holds a value that is not finite")
     if numpy.any(numpy.diff(f) <= 0) or f[0] <= 0:
         raise ModelError("spectrum frequencies are not positive and rising")
-    if numpy.any(s < 0):
+    if not signed and numpy.any(s < 0):
         raise ModelError("a power density is negative")
     return float(numpy.sum((s[1:] + s[:-1]) / 2 * numpy.diff(f)))
 
@@ -136,11 +137,16 @@ def charge_split(density_a, density_b, density_difference):
 
 
 def charge_variance(frequencies, density, current, period, common):
-    """Charge noise (A^2/Hz) over one half period (own) or one period (common), per I^2."""
+    """Charge noise (A^2/Hz) over one half period (own) or one period (common), per I^2.
+
+    The parts come from a split of two spectra, so a part may dip below
+    zero where the outputs are anticorrelated (above about 20 MHz on the
+    extracted core); it is integrated with its sign.
+    """
     _positive("charge current", current)
     length = period if common else period / 2
     weight = window(frequencies, length) * cycle_difference(frequencies, period)
-    return integrate(frequencies, numpy.asarray(density) * weight / current ** 2)
+    return integrate(frequencies, numpy.asarray(density) * weight / current ** 2, signed=True)
 
 
 def crossing_variance(frequencies, density, ramp_slope, period, crossings=1):
@@ -167,7 +173,8 @@ def reset_variance(capacitance, ramp_slope, temperature_c):
 
 
 def half_period_ps(variance):
-    return math.sqrt(variance) / 2 * 1e12
+    """Figure per half period, keeping the sign of a negative cross term."""
+    return math.copysign(math.sqrt(abs(variance)) / 2 * 1e12, variance)
 
 
 def jitter_percent(variances, period):

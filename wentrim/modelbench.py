@@ -303,6 +303,9 @@ class Corner:
 # Noise at the trimmed code
 # ----------------------------------------------------------------------
 
+WRITE_OPTIONS = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+
+
 def _spectrum(path):
     data = read_data(path, ["onoise_spectrum"])
     return data["scale"], data["onoise_spectrum"]
@@ -324,7 +327,7 @@ def charge_noise(setup, code, name):
         "HSA sa 0 VIA 1",
         "HSB sb 0 VIB 1",
     ])
-    commands = [
+    commands = WRITE_OPTIONS + [
         "alter @vrefs[acmag] = 1",
         "op",
         "let charge = i(via)",
@@ -355,7 +358,7 @@ def comparator_noise(setup, current, name):
     path.unlink(missing_ok=True)
     circuit = "\n".join([f".param charge={current:.6g}",
                          f".include {ROOT}/benches/model_comp_noise.inc"])
-    commands = [
+    commands = WRITE_OPTIONS + [
         "noise v(xn.third) vni dec 50 100 10g",
         "setplot noise1",
         f"wrdata {path} onoise_spectrum inoise_spectrum",
