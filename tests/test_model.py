@@ -238,3 +238,17 @@ def test_yield_counts_draws_within_the_window():
     assert share == pytest.approx(1 / 3)
     assert abs(errors[0]) < 0.2
     assert errors[1] < -0.5 and errors[2] > 0.5
+
+
+def test_failed_point_is_run_again_alone():
+    class Once(FakeSetup):
+        calls = 0
+
+        def figures(self, *arguments, **keywords):
+            Once.calls += 1
+            self.values = core_values(current=-29e-6 if Once.calls == 1 else 10e-6)
+            return super().figures(*arguments, **keywords)
+
+    point = modelbench.charge(Once(), [64], "core")[64]
+    assert Once.calls == 2
+    assert point["current_a"] == [10e-6] * 3

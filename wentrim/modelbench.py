@@ -14,6 +14,10 @@ HOLD_V = tuple(VREF * share for share in model.GAUSS_SHARES)
 SENSE_V = 0.125
 CHECK_CODES = (0, 127)
 
+# Upper estimate of the ramp node, for the bench reset timing (about
+# 4.7 pF at tt and 10 % more at the slow capacitor corner)
+RAMP_ESTIMATE_F = 6e-12
+
 # The start level is extrapolated from the first 25 mV of each ramp, and
 # the capacitance is taken from the time between the span's ends.
 EARLY_V = (0.005, 0.025)
@@ -60,8 +64,14 @@ def core_circuit(code, hold):
     ])
 
 
-def charge(setup, codes, name, nodes=range(len(HOLD_V))):
-    """Currents of outputs A and B at each code and hold node."""
+def charge(setup, codes, name, nodes=range(len(HOLD_V)), retry=True):
+    """Currents of outputs A and B at each code and hold node.
+
+    ngspice starts each operating point from the one before, and on the
+    extracted core at slow one of a chain of them (code 127 after code 0)
+    landed on a state that sank 29 uA. A code whose point fails its
+    checks is run again alone, from the nodeset.
+    """
     codes, nodes = list(codes), list(nodes)
     kinds = ("current_a", "current_b", "bg_")
     names = [f"{kind}{node}_{code}" for code in codes for node in nodes for kind in kinds]
@@ -70,20 +80,30 @@ def charge(setup, codes, name, nodes=range(len(HOLD_V))):
                            core_commands(codes, setup.vdd(), nodes), names)
     result = {}
     for code in codes:
-        point = {"current_a": [], "current_b": []}
-        for node in nodes:
-            tag = f"{node}_{code}"
-            if values[f"bg_{tag}"] < setup.vdd() / 2:
-                raise SimulationError(f"{name}: bias-good low at code {code}, "
-                                      f"the core is not running")
-            for side in ("a", "b"):
-                current = values[f"current_{side}{tag}"]
-                if not CURRENT_RANGE[0] < current < CURRENT_RANGE[1]:
-                    raise SimulationError(f"{name}: output {side.upper()} carries "
-                                          f"{current:.3g} A at code {code}")
-                point[f"current_{side}"].append(current)
-        result[code] = point
+        try:
+            result[code] = _checked(values, code, nodes, setup.vdd(), name)
+        except SimulationError as error:
+            if not retry:
+                raise
+            print(f"{error}; code {code} run again alone")
+            result.update(charge(setup, [code], f"{name}_again_{code}", nodes, retry=False))
     return result
+
+
+def _checked(values, code, nodes, supply, name):
+    point = {"current_a": [], "current_b": []}
+    for node in nodes:
+        tag = f"{node}_{code}"
+        if values[f"bg_{tag}"] < supply / 2:
+            raise SimulationError(f"{name}: bias-good low at code {code}, "
+                                  f"the core is not running")
+        for side in ("a", "b"):
+            current = values[f"current_{side}{tag}"]
+            if not CURRENT_RANGE[0] < current < CURRENT_RANGE[1]:
+                raise SimulationError(f"{name}: output {side.upper()} carries "
+                                      f"{current:.3g} A at code {code}")
+            point[f"current_{side}"].append(current)
+    return point
 
 
 # ----------------------------------------------------------------------
@@ -124,7 +144,7 @@ def ramp(setup, code, current, name):
     B ramps first, then A is released as B is reset, then B again as A
     is reset, so each measured ramp starts with the other output's reset.
     """
-    length = 0.27 * 5e-12 / current
+    length = 0.27 * RAMP_ESTIMATE_F / current
     swaps = (5e-9 + length, 5e-9 + 2 * length)
     stop_s = 5e-9 + 3 * length
     first, second = (f"{t:.6g}" for t in swaps)
@@ -192,7 +212,7 @@ def timing_commands(copies, stop_s):
 
 
 def timing(setup, currents, capacitance, name):
-    """Delays, reset levels and VREF at the crossing, one phase core per current."""
+    """Delays, mean ramp slope and VREF at the crossing, one phase core per current."""
     half = 0.27 * capacitance / min(currents) + 10e-9
     stop_s = 10e-9 + 4.3 * half
     lines = [f".include {ROOT}/benches/model_timing.inc"]
