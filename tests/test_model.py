@@ -170,8 +170,6 @@ def core_values(bias_good=1.2, current=10e-6):
         values[f"bg_{node}_64"] = bias_good
         values[f"current_a{node}_64"] = current
         values[f"current_b{node}_64"] = current
-        values[f"cap_a{node}_64"] = 4.8e-12
-        values[f"cap_b{node}_64"] = 4.8e-12
     return values
 
 
@@ -191,6 +189,20 @@ def test_core_with_no_current_fails():
         modelbench.charge(FakeSetup(core_values(current=1e-9)), [64], "core")
 
 
+def test_failed_point_is_run_again_alone():
+    class Once(FakeSetup):
+        calls = 0
+
+        def figures(self, *arguments, **keywords):
+            Once.calls += 1
+            self.values = core_values(current=-29e-6 if Once.calls == 1 else 10e-6)
+            return super().figures(*arguments, **keywords)
+
+    point = modelbench.charge(Once(), [64], "core")[64]
+    assert Once.calls == 2
+    assert point["current_a"] == [10e-6] * 3
+
+
 def test_missing_core_figure_fails():
     with pytest.raises(SimulationError):
         modelbench.charge(FakeSetup(text="current_a0_64 = 1e-5\n"), [64], "core")
@@ -207,6 +219,12 @@ def test_timing_with_a_failed_measure_fails():
     values["delay_a1"] = -1e-9
     with pytest.raises(SimulationError):
         modelbench.timing(FakeSetup(values), [8e-6, 10e-6, 12e-6], 4.8e-12, "timing")
+
+
+def test_ramp_that_never_rose_fails():
+    values = {"start_a": -0.002, "start_b": -0.002, "slope_a": 2e6, "slope_b": -2e6}
+    with pytest.raises(SimulationError):
+        modelbench.ramp(FakeSetup(values), 64, 10e-6, "ramp")
 
 
 def test_missing_spectrum_file_fails(tmp_path):
@@ -239,16 +257,3 @@ def test_yield_counts_draws_within_the_window():
     assert abs(errors[0]) < 0.2
     assert errors[1] < -0.5 and errors[2] > 0.5
 
-
-def test_failed_point_is_run_again_alone():
-    class Once(FakeSetup):
-        calls = 0
-
-        def figures(self, *arguments, **keywords):
-            Once.calls += 1
-            self.values = core_values(current=-29e-6 if Once.calls == 1 else 10e-6)
-            return super().figures(*arguments, **keywords)
-
-    point = modelbench.charge(Once(), [64], "core")[64]
-    assert Once.calls == 2
-    assert point["current_a"] == [10e-6] * 3
