@@ -189,20 +189,6 @@ def test_core_with_no_current_fails():
         modelbench.charge(FakeSetup(core_values(current=1e-9)), [64], "core")
 
 
-def test_failed_point_is_run_again_alone():
-    class Once(FakeSetup):
-        calls = 0
-
-        def figures(self, *arguments, **keywords):
-            Once.calls += 1
-            self.values = core_values(current=-29e-6 if Once.calls == 1 else 10e-6)
-            return super().figures(*arguments, **keywords)
-
-    point = modelbench.charge(Once(), [64], "core")[64]
-    assert Once.calls == 2
-    assert point["current_a"] == [10e-6] * 3
-
-
 def test_missing_core_figure_fails():
     with pytest.raises(SimulationError):
         modelbench.charge(FakeSetup(text="current_a0_64 = 1e-5\n"), [64], "core")

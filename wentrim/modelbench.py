@@ -32,22 +32,24 @@ CURRENT_RANGE = (2e-6, 30e-6)
 # Charge current
 # ----------------------------------------------------------------------
 
-def _trim_word(code, supply):
-    return [f"alter vt{bit}s dc = {supply if code >> bit & 1 else 0}" for bit in range(7)]
-
-
 def _show(name, expression):
     return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
 
 
-def core_commands(codes, supply, nodes):
-    """Operating point at every code and hold node."""
+def core_commands(codes, nodes):
+    """Operating point at every code and hold node.
+
+    ngspice starts an operating point from the one before, and on the
+    extracted core at slow such a chain (code 127 after code 0) landed
+    on a state that sank 29 uA. Every point is therefore set by
+    alterparam and reset, so that it starts from the nodeset.
+    """
     commands = []
     for code in codes:
-        commands += _trim_word(code, supply)
         for node in nodes:
             tag = f"{node}_{code}"
-            commands += [f"alter via dc = {HOLD_V[node]}", f"alter vib dc = {HOLD_V[node]}", "op"]
+            commands += [f"alterparam code = {code}", f"alterparam vhold = {HOLD_V[node]}",
+                         "reset", "op"]
             commands += _show(f"current_a{tag}", "i(via)") + _show(f"current_b{tag}", "i(vib)")
             commands += _show(f"bg_{tag}", "v(bg)")
     return commands
@@ -56,38 +58,24 @@ def core_commands(codes, supply, nodes):
 def core_circuit(code, hold):
     return "\n".join([
         f".param code={code}",
+        f".param vhold={hold}",
         f".include {ROOT}/benches/model_core.inc",
         "VRSTAS rsta_src 0 0",
         "VRSTBS rstb_src 0 0",
-        f"VIA ia 0 dc {hold}",
-        f"VIB ib 0 dc {hold}",
+        "VIA ia 0 dc {vhold}",
+        "VIB ib 0 dc {vhold}",
     ])
 
 
-def charge(setup, codes, name, nodes=range(len(HOLD_V)), retry=True):
-    """Currents of outputs A and B at each code and hold node.
-
-    ngspice starts each operating point from the one before, and on the
-    extracted core at slow one of a chain of them (code 127 after code 0)
-    landed on a state that sank 29 uA. A code whose point fails its
-    checks is run again alone, from the nodeset.
-    """
+def charge(setup, codes, name, nodes=range(len(HOLD_V))):
+    """Currents of outputs A and B at each code and hold node."""
     codes, nodes = list(codes), list(nodes)
     kinds = ("current_a", "current_b", "bg_")
     names = [f"{kind}{node}_{code}" for code in codes for node in nodes for kind in kinds]
     values = setup.figures(name, f"* {name}: V-to-I core held on the ramp",
                            core_circuit(codes[0], HOLD_V[nodes[0]]),
-                           core_commands(codes, setup.vdd(), nodes), names)
-    result = {}
-    for code in codes:
-        try:
-            result[code] = _checked(values, code, nodes, setup.vdd(), name)
-        except SimulationError as error:
-            if not retry:
-                raise
-            print(f"{error}; code {code} run again alone")
-            result.update(charge(setup, [code], f"{name}_again_{code}", nodes, retry=False))
-    return result
+                           core_commands(codes, nodes), names)
+    return {code: _checked(values, code, nodes, setup.vdd(), name) for code in codes}
 
 
 def _checked(values, code, nodes, supply, name):
