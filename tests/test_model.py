@@ -181,12 +181,26 @@ def test_core_point_is_read():
 
 def test_core_without_bias_good_fails():
     with pytest.raises(SimulationError):
-        modelbench.charge(FakeSetup(core_values(bias_good=0.0)), [64], "core")
+        modelbench.held_sweep(FakeSetup(core_values(bias_good=0.0)), 64, "core")
 
 
 def test_core_with_no_current_fails():
     with pytest.raises(SimulationError):
-        modelbench.charge(FakeSetup(core_values(current=1e-9)), [64], "core")
+        modelbench.held_sweep(FakeSetup(core_values(current=1e-9)), 64, "core")
+
+
+def test_failed_operating_point_falls_back_to_the_sweep():
+    class Twice(FakeSetup):
+        calls = 0
+
+        def figures(self, *arguments, **keywords):
+            Twice.calls += 1
+            self.values = core_values(current=-35e-6 if Twice.calls == 1 else 10e-6)
+            return super().figures(*arguments, **keywords)
+
+    point = modelbench.charge(Twice(), [64], "core", nodes=[1])[64]
+    assert Twice.calls == 2
+    assert point["current_a"] == [10e-6]
 
 
 def test_missing_core_figure_fails():

@@ -27,6 +27,11 @@ SPAN_V = (0.005, 0.245)
 # running state from the self-biased one with no current.
 CURRENT_RANGE = (2e-6, 30e-6)
 
+# Hold steps of the transient sweep: a 50 ns ramp, then about 0.45 us
+# for the loop and mirror to settle
+HOLD_STEP_S = 0.5e-6
+HOLD_RAMP_S = 50e-9
+
 
 # ----------------------------------------------------------------------
 # Charge current
@@ -75,7 +80,53 @@ def charge(setup, codes, name, nodes=range(len(HOLD_V))):
     values = setup.figures(name, f"* {name}: V-to-I core held on the ramp",
                            core_circuit(codes[0], HOLD_V[nodes[0]]),
                            core_commands(codes, nodes), names)
-    return {code: _checked(values, code, nodes, setup.vdd(), name) for code in codes}
+    result = {}
+    for code in codes:
+        try:
+            result[code] = _checked(values, code, nodes, setup.vdd(), name)
+        except SimulationError as error:
+            print(f"{error}; code {code} taken from a transient instead")
+            swept = held_sweep(setup, code, f"{name}_sweep_{code}")
+            result[code] = {key: [swept[key][node] for node in nodes] for key in swept}
+    return result
+
+
+def held_sweep(setup, code, name):
+    """Currents at every hold node of one code, from one transient.
+
+    The operating point is taken at the middle node only. On the
+    extracted core at slow an operating point held at 0.22 V settled on
+    a state that sank 35 uA, and no reset or nodeset kept it off it, so
+    the outer nodes are reached by slow ramps of the hold voltage, as
+    the dac bench reaches its codes.
+    """
+    order = [1, 0, 2]
+    points, times = [], []
+    for step, node in enumerate(order):
+        start = step * HOLD_STEP_S
+        if step:
+            points.append(f"{start:.6g} {HOLD_V[order[step - 1]]}")
+        points.append(f"{start + HOLD_RAMP_S:.6g} {HOLD_V[node]}")
+        times.append(start + HOLD_STEP_S - 10e-9)
+    wave = "pwl(0 " + HOLD_V[1].__format__(".6g") + " " + " ".join(points) + ")"
+    circuit = "\n".join([
+        f".param code={code}",
+        f".include {ROOT}/benches/model_core.inc",
+        "VRSTAS rsta_src 0 0",
+        "VRSTBS rstb_src 0 0",
+        f"VIA ia 0 {wave}",
+        f"VIB ib 0 {wave}",
+        ".option method=gear trtol=1",
+    ])
+    commands = [f"tran 1n {len(order) * HOLD_STEP_S:.6g}"]
+    for node, at in zip(order, times):
+        tag = f"{node}_{code}"
+        for kind, vector in (("current_a", "i(via)"), ("current_b", "i(vib)"), ("bg_", "v(bg)")):
+            commands += [f"meas tran {kind}{tag} find {vector} at={at:.6g}"]
+    names = [f"{kind}{node}_{code}" for node in order for kind in ("current_a", "current_b", "bg_")]
+    values = setup.figures(name, f"* {name}: V-to-I core held on the ramp at code {code}",
+                           circuit, commands, names)
+    return _checked(values, code, range(len(HOLD_V)), setup.vdd(), name)
 
 
 def _checked(values, code, nodes, supply, name):
@@ -234,7 +285,7 @@ class Corner:
 
     def calibrate(self, ends=CHECK_CODES, copies=3):
         """Currents, ramps and start levels at the end codes, timing at currents around them."""
-        held = charge(self.setup, ends, f"{self.label}_core_ends")
+        held = {code: held_sweep(self.setup, code, f"{self.label}_core_{code}") for code in ends}
         for code in ends:
             middle = held[code]["current_a"][1]
             ramps = ramp(self.setup, code, middle, f"{self.label}_ramp_{code}")
