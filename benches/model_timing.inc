@@ -17,7 +17,9 @@ XRREF  vref_src vref 0 rppd w=1u l=76.5u b=0
 XCDEC  vref 0 cap_cmim w=36.5u l=36.5u
 
 * mirror input branch
-IR     pc     0     {charge*20/19}
+* The bias current rises over the first 2 ns. Started at full current,
+* the operating point at slow ran into NaN at the 20 kOhm VREF source.
+IR     pc     0     pwl(0 0 2n {charge*20/19})
 XM1    x      pb    vdd   vdd  sg13_lv_pmos w=200u l=2u   ng=20 as=60p ad=60p ps=412u pd=412u
 XM2    pb     pc    x     x    sg13_lv_pmos w=200u l=0.5u ng=20 as=60p ad=60p ps=412u pd=412u
 XRB    pb     pc    0     rppd w=1u l=62u b=0
