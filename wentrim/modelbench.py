@@ -13,6 +13,7 @@ VREF = 0.25
 HOLD_V = tuple(VREF * share for share in model.GAUSS_SHARES)
 SENSE_V = 0.125
 CHECK_CODES = (0, 127)
+START_S = 1.2e-6
 
 # Upper estimate of the ramp node, for the bench reset timing (about
 # 4.7 pF at tt and 10 % more at the slow capacitor corner)
@@ -460,6 +461,21 @@ def jitter(setup, corner, code):
 # Bench
 # ----------------------------------------------------------------------
 
+def transistor_frequency(setup, code, predicted_hz):
+    """Whole-circuit frequency, run long enough for the cycles at the predicted rate.
+
+    The 3 us of the trim bench hold too few cycles at code 0 at slow,
+    where the first edge comes after about 1.1 us and the period is
+    about 390 ns.
+    """
+    edges = oscillator.SKIP_EDGES + oscillator.CYCLES + 2
+    stop_s = max(3e-6, round(START_S + edges / predicted_hz, 7))
+    data = oscillator.clock(setup, code, f"model_osc_code{code}", stop_s)
+    period, _ = measure.period_and_duty(data["scale"], data["v(clk)"], setup.vdd() / 2,
+                                        oscillator.SKIP_EDGES, oscillator.CYCLES)
+    return 1 / period
+
+
 def main():
     started = time.monotonic()
     setup = Setup.from_environment()
@@ -473,7 +489,7 @@ def main():
     errors = []
     for check in codes:
         predicted = corner.frequency(check)
-        hertz, _ = oscillator.frequency(setup, check, f"model_osc_code{check}")
+        hertz = transistor_frequency(setup, check, predicted)
         error = model.error_percent(predicted, hertz)
         errors.append(error)
         half_a, half_b = corner.halves(check)
