@@ -15,9 +15,11 @@ SENSE_V = 0.125
 CHECK_CODES = (0, 127)
 START_S = 1.2e-6
 
-# Upper estimate of the ramp node, for the bench reset timing (about
-# 4.7 pF at tt and 10 % more at the slow capacitor corner)
-RAMP_ESTIMATE_F = 6e-12
+# Upper estimate of the ramp node for the length of the timing run
+# (about 4.7 pF at tt and 10 % more at the slow capacitor corner), and
+# the share that the core's outputs add to the timing bench's ramp node
+RAMP_ESTIMATE_F = 5.4e-12
+CORE_SHARE = 1.02
 
 # The start level is extrapolated from the first 25 mV of each ramp, and
 # the capacitance is taken from the time between the span's ends.
@@ -178,13 +180,16 @@ def ramp_commands(swaps, stop_s):
     return commands
 
 
-def ramp(setup, code, current, name):
+def ramp(setup, code, length, name):
     """Ramps of the macro's own outputs, with bench reset drivers in the latch's sequence.
 
     B ramps first, then A is released as B is reset, then B again as A
     is reset, so each measured ramp starts with the other output's reset.
+    Each ramp lasts length, which should bring it to the level at which
+    the latch resets it in the macro: the mirror's disturbance at the
+    other output's reset grows with that level, and swaps 20 % late
+    moved the mean slope by 0.4 %.
     """
-    length = 0.27 * RAMP_ESTIMATE_F / current
     swaps = (5e-9 + length, 5e-9 + 2 * length)
     stop_s = 5e-9 + 3 * length
     first, second = (f"{t:.6g}" for t in swaps)
@@ -285,11 +290,22 @@ class Corner:
         self.table = None
 
     def calibrate(self, ends=CHECK_CODES, copies=3):
-        """Currents, ramps and start levels at the end codes, timing at currents around them."""
+        """Currents at the end codes, timing at currents around them, then ramps."""
         held = {code: held_sweep(self.setup, code, f"{self.label}_core_{code}") for code in ends}
+        currents = sorted(held[code]["current_a"][1] for code in ends)
+        if copies == 3:
+            currents = [currents[0] * 0.95, (currents[0] + currents[-1]) / 2, currents[-1] * 1.02]
+        currents = currents[:copies]
+        self.table = timing(self.setup, currents, RAMP_ESTIMATE_F, f"{self.label}_timing")
+        bench_capacitance = [i / s for i, s in zip(currents, self.table["slope_a"])]
+
         for code in ends:
             middle = held[code]["current_a"][1]
-            ramps = ramp(self.setup, code, middle, f"{self.label}_ramp_{code}")
+            slope = middle / (CORE_SHARE * model.interpolate(currents, bench_capacitance, middle))
+            level = (model.interpolate(self.table["slope_a"], self.table["vref_a"], slope)
+                     + slope * (model.interpolate(self.table["slope_a"], self.table["delay_a"], slope)
+                                + model.interpolate(self.table["slope_a"], self.table["latch_a"], slope)))
+            ramps = ramp(self.setup, code, level / slope, f"{self.label}_ramp_{code}")
             end = dict(held[code])
             for side in ("a", "b"):
                 current = held[code][f"current_{side}"]
@@ -298,11 +314,6 @@ class Corner:
                 end[f"start_{side}"] = ramps[f"start_{side}"]
             self.ends[code] = end
             self.points[code] = held[code]
-        currents = sorted(self.ends[code]["current_a"][1] for code in ends)
-        if copies == 3:
-            currents = [currents[0] * 0.95, (currents[0] + currents[-1]) / 2, currents[-1] * 1.02]
-        largest = max(end["cap_a"] for end in self.ends.values())
-        self.table = timing(self.setup, currents[:copies], largest, f"{self.label}_timing")
 
     def measure(self, codes):
         """Charge current at the middle node of each code.
