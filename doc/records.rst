@@ -340,3 +340,129 @@ The osc bench was run at tt with ten fixed-seed mismatch samples at the tt trim 
 The duty cycle of the ten samples has a sigma of only 0.18 points, so most of the spread is common to both half periods. The V-to-I core's part, about 0.44 %, is larger than the 0.28 % that its OTA offset (0.575 mV at 0.4 % per mV), mirror error (0.157 %) and bias-good share (0.016 %) give when the core is measured alone, and the rest of it is not yet split. The comparators' part, about 0.29 %, is above the 0.19 % that their threshold sigma of 0.68 mV gives at 0.2 % per mV for each of the two.
 
 These runs used the schematic of the V-to-I core and took the frequency from the second rising edge, while the mirror's gates still settled. On the reduced extraction of the drawn core, with the frequency taken after three edges, the same ten samples spread by 0.227 % at code 67 (signoff sim osc --corner tt --samples 10, 02:55 UTC on 2026-12-26). The split above was not repeated there.
+
+1.8 Model against the transistors
+---------------------------------
+
+The model bench (``python3 -m wentrim.modelbench``, bench model) simulates the blocks alone at its corner on the reduced extraction of the core, and predicts f = 1 / (T_A + T_B) with each half period T = C (V_th - V_0) / I + t_d + t_latch. The charge current I comes from the core with its outputs held at the three Gauss voltages of the ramp, and the capacitance C and reset level V_0 from the core's own ramps with the reset switches driven in the latch's order. The timing bench gives t_d, t_latch and VREF at the crossing (V_th) at three slopes around those of codes 0 and 127. The model then runs the trim search of the logic, and the bench compares it with whole-circuit transients at the code found and at codes 0 and 127. The figures below come from signoff sim model at each corner on commit 7d81911 (2026-12-26, runs between 06:49 and 07:12 UTC).
+
+The block figures that the model took are listed in the table below, at codes 0 and 127 (output A).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I (uA)
+     - C (pF)
+     - V_0 (mV)
+     - t_d (ns)
+     - t_latch (ns)
+     - V_th (V)
+   * - tt
+     - 8.09, 12.72
+     - 4.70, 4.85
+     - -2.2, -2.0
+     - 6.55, 6.50
+     - 0.55, 0.53
+     - 0.2522, 0.2531
+   * - slow
+     - 7.21, 11.18
+     - 5.11, 5.23
+     - -1.6, -1.4
+     - 8.18, 7.27
+     - 0.86, 0.83
+     - 0.2520, 0.2529
+   * - fast
+     - 9.01, 14.44
+     - 4.32, 4.45
+     - -2.8, -2.5
+     - 6.10, 6.70
+     - 0.41, 0.39
+     - 0.2523, 0.2525
+
+The agreement is given in the table below. The limit is 1 % at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Model (MHz)
+     - Transistors (MHz)
+     - Error (%)
+   * - tt
+     - 68 (search)
+     - 4.00053
+     - 4.01196
+     - -0.285
+   * - tt
+     - 0
+     - 3.23197
+     - 3.23981
+     - -0.242
+   * - tt
+     - 127
+     - 4.80353
+     - 4.82135
+     - -0.369
+   * - slow
+     - 127 (search)
+     - 3.93822
+     - 3.94951
+     - -0.286
+   * - slow
+     - 0
+     - 2.65416
+     - 2.65854
+     - -0.165
+   * - fast
+     - 9 (search)
+     - 3.99718
+     - 4.00896
+     - -0.294
+   * - fast
+     - 0
+     - 3.88692
+     - 3.90129
+     - -0.368
+   * - fast
+     - 127
+     - 5.85194
+     - 5.86880
+     - -0.287
+
+The model reads 0.17 to 0.37 % low everywhere. A whole-circuit run at tt and code 0 showed 6.38 ns of comparator delay and VREF at 0.2519 V at the crossing, against 6.55 ns and 0.2522 V from the timing bench, whose comparators take their bias from a bench copy of the mirror's input branch rather than the core. Two earlier forms of the capacitance were dropped. A small-signal AC point on a held output gave up to 5 % more than the ramps show near 0 V (model 1.4 % low at code 0), and local slopes at the Gauss nodes caught the mirror's ringing after the other output's reset (0.5 % low at code 127). At slow the search ends at code 127 because the corner runs at -40 C and 1.08 V, so only two codes are compared there.
+
+The jitter at tt is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Each spectrum is weighted for the cycle-to-cycle difference 4 sin^2(pi f T), the charge path also for its charging window, and the threshold terms are divided by the slope. The parts per half period at code 68 are given in the table below, against the budgets of the architecture (section 4.5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Model (ps)
+     - Budget (ps)
+   * - charge path, own part of each output
+     - 38.7, 38.7
+     -
+   * - charge path, part common to both outputs
+     - 64.7
+     -
+   * - charge path in all
+     - 84.7
+     - 80
+   * - comparator input noise, both comparators
+     - 31.3
+     - 75
+   * - reset kT/C, both capacitors
+     - 13.6
+     - 14
+   * - VREF on Cdec at both crossings
+     - 24.3
+     - 23
+   * - total
+     - 94.5
+     - 113
+
+The cycle-to-cycle jitter is twice the total, 189 ps or 0.0756 % of the 249.97 ns period, against the specification's 0.1 %. The VREF term takes the threshold part alone and gives no credit for the part of VREF that also moves the charge current, so it is an upper estimate. The comparator noise integrates to 70.7 uV at the trip point.
+
+The bench took 624 s at tt (with the slow run beside it), 609 s at slow and 550 s at fast, on one core each. The three whole-circuit transients take about 2 minutes each of that, and the block simulations about 4 minutes.
