@@ -45,13 +45,7 @@ def _show(name, expression):
 
 
 def core_commands(codes, nodes):
-    """Operating point at every code and hold node.
-
-    ngspice starts an operating point from the one before, and on the
-    extracted core at slow such a chain (code 127 after code 0) landed
-    on a state that sank 29 uA. Every point is therefore set by
-    alterparam and reset, so that it starts from the nodeset.
-    """
+    """Operating point at every code and hold node, each set by alterparam and reset."""
     commands = []
     for code in codes:
         for node in nodes:
@@ -76,7 +70,13 @@ def core_circuit(code, hold):
 
 
 def charge(setup, codes, name, nodes=range(len(HOLD_V))):
-    """Currents of outputs A and B at each code and hold node."""
+    """Currents of outputs A and B at each code and hold node.
+
+    On the extracted core at slow some operating points landed on a
+    state that sank about 30 uA (at code 127 after code 0, and held at
+    0.22 V). A code whose point fails its checks is taken from a
+    transient sweep instead.
+    """
     codes, nodes = list(codes), list(nodes)
     kinds = ("current_a", "current_b", "bg_")
     names = [f"{kind}{node}_{code}" for code in codes for node in nodes for kind in kinds]
@@ -111,7 +111,7 @@ def held_sweep(setup, code, name):
             points.append(f"{start:.6g} {HOLD_V[order[step - 1]]}")
         points.append(f"{start + HOLD_RAMP_S:.6g} {HOLD_V[node]}")
         times.append(start + HOLD_STEP_S - 10e-9)
-    wave = "pwl(0 " + HOLD_V[1].__format__(".6g") + " " + " ".join(points) + ")"
+    wave = f"pwl(0 {HOLD_V[1]:.6g} " + " ".join(points) + ")"
     circuit = "\n".join([
         f".param code={code}",
         f".include {ROOT}/benches/model_core.inc",
