@@ -5,7 +5,8 @@ PYTHON ?= python3
 CODE   ?= 67
 CORNER ?= tt
 
-.PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds extracted plots flow
+.PHONY: all netlists sim test check signoff tables crossings trim-samples clean gds extracted \
+	plots flow model-temperature model-yield
 
 all: netlists
 
@@ -67,3 +68,18 @@ RUN_LABEL ?= $(error name the run, for example RUN_LABEL="run of 08:10 UTC, comm
 
 plots:
 	$(PYTHON) scripts/plots.py --spec build/signoff/wentrim/spec --label "$(RUN_LABEL)"
+
+# Records of the model on the reduced extraction, outside CI. Each
+# corner is one job, so make -j2 runs two at once; results go to
+# build/records.
+MODEL_CORNERS = tt slow fast
+
+model-temperature: $(addprefix model-temperature-,$(MODEL_CORNERS))
+
+model-yield: $(addprefix model-yield-,$(MODEL_CORNERS))
+
+model-temperature-%: netlists
+	$(PYTHON) -m wentrim.modelrecords temperature --corner $*
+
+model-yield-%: netlists
+	$(PYTHON) -m wentrim.modelrecords yield --corner $*
