@@ -466,3 +466,164 @@ The jitter at tt is an estimate from .noise, because ngspice has no periodic noi
 The cycle-to-cycle jitter is twice the total, 189 ps or 0.0756 % of the 249.97 ns period, against the specification's 0.1 %. The VREF term takes the threshold part alone and gives no credit for the part of VREF that also moves the charge current, so it is an upper estimate. The comparator noise integrates to 70.7 uV at the trip point.
 
 The bench took 624 s at tt (with the slow run beside it), 609 s at slow and 550 s at fast, on one core each. The three whole-circuit transients take about 2 minutes each of that, and the block simulations about 4 minutes.
+
+1.9 Temperature sweep after trim (model)
+----------------------------------------
+
+``make model-temperature`` runs the model at each corner's process with its resistor and capacitor corners, trims it at 27 C and 1.2 V by the model's own search, and then runs the block simulations again at every temperature from -40 to 125 C in 5 C steps at 1.2 V and predicts f at the trimmed code. At each temperature the core is measured at that code alone and the timing bench runs one phase core at its current. The run below is ``make model-temperature-tt`` on commit 7d81911 (2026-12-26, 07:12 to 07:49 UTC, 2227 s on one core). The error is taken from 4 MHz, so it holds the trim residual as well.
+
+The results at tt (code 68) are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - f (MHz)
+     - Error (%)
+   * - -40
+     - 3.99275
+     - -0.181
+   * - -35
+     - 3.99388
+     - -0.153
+   * - -30
+     - 3.99486
+     - -0.128
+   * - -25
+     - 3.99572
+     - -0.107
+   * - -20
+     - 3.99646
+     - -0.088
+   * - -15
+     - 3.99709
+     - -0.073
+   * - -10
+     - 3.99761
+     - -0.060
+   * - -5
+     - 3.99803
+     - -0.049
+   * - 0
+     - 3.99838
+     - -0.041
+   * - 5
+     - 3.99864
+     - -0.034
+   * - 10
+     - 3.99885
+     - -0.029
+   * - 15
+     - 3.99898
+     - -0.025
+   * - 20
+     - 3.99908
+     - -0.023
+   * - 25
+     - 3.99913
+     - -0.022
+   * - 30
+     - 3.99914
+     - -0.022
+   * - 35
+     - 3.99910
+     - -0.022
+   * - 40
+     - 3.99904
+     - -0.024
+   * - 45
+     - 3.99897
+     - -0.026
+   * - 50
+     - 3.99886
+     - -0.028
+   * - 55
+     - 3.99872
+     - -0.032
+   * - 60
+     - 3.99858
+     - -0.035
+   * - 65
+     - 3.99840
+     - -0.040
+   * - 70
+     - 3.99819
+     - -0.045
+   * - 75
+     - 3.99795
+     - -0.051
+   * - 80
+     - 3.99767
+     - -0.058
+   * - 85
+     - 3.99734
+     - -0.066
+   * - 90
+     - 3.99697
+     - -0.076
+   * - 95
+     - 3.99653
+     - -0.087
+   * - 100
+     - 3.99605
+     - -0.099
+   * - 105
+     - 3.99549
+     - -0.113
+   * - 110
+     - 3.99490
+     - -0.127
+   * - 115
+     - 3.99426
+     - -0.143
+   * - 120
+     - 3.99362
+     - -0.159
+   * - 125
+     - 3.99304
+     - -0.174
+
+The worst error is -0.181 % at -40 C and the span is 0.160 %, against the stretch row's 1.5 % and the drift row's 3 %. The transistors gave -0.20 % for the stretch row at tt (drift bench, -40 and 125 C). The curve peaks near 30 C, so the first-order coefficient of the whole period is close to zero at the tt trim code. The model at 25 and 30 C reads 0.035 % below its own trim point at 27 C, because at the trim the charge current and capacitance come from codes 0 and 127 by interpolation, and in the sweep from code 68 itself.
+
+At slow (``make model-temperature-slow``, same commit, started 07:31 UTC) the trim ended at code 126 (4.00455 MHz) and -40 C gave 3.97387 MHz (-0.653 %). At -35 C the run failed: the operating point of the core's ramp bench at code 126 did not converge (gmin and source stepping failed, "Transient op failed, timestep too small"), so the slow sweep has no other figure. The fast sweep was not run. Each takes about 40 minutes on one core.
+
+1.10 Trim yield over mismatch draws (model)
+-------------------------------------------
+
+``make model-yield`` runs the model at each corner's process at 27 C and 1.2 V, with the charge current measured at all 128 codes, and then draws 1000 mismatch samples with a fixed seed (1). Each draw shifts f at every code by the OTA offset (0.39 mV sigma at 0.4 % per mV), the two comparator thresholds (0.68 mV sigma each at 0.2 % per mV), the mirror error (0.34 % sigma, one to one) and the bias-good share (0.019 % sigma, one to one), which gives 0.421 % sigma in all. The sigmas are those of the extracted core at tt (clean-clone run of commit bb41a4a), and the sensitivities are those of the architecture (section 4.6). Each draw then runs the trim search of the logic, and it counts when the code found lies within 0.5 % of 4 MHz. The run is ``make model-yield`` on commit 7d81911 (2026-12-26, 07:03 to 07:30 UTC).
+
+The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - f at code 0 (MHz)
+     - f at code 127 (MHz)
+     - Nominal code
+     - Nominal error (%)
+     - Draws within 0.5 %
+     - Error range (%)
+   * - tt
+     - 3.23197
+     - 4.80353
+     - 68
+     - +0.013
+     - 100.0 %
+     - -0.150 to +0.150
+   * - slow
+     - 2.69824
+     - 4.01761
+     - 126
+     - +0.114
+     - 98.7 %
+     - -0.970 to +0.163
+   * - fast
+     - 3.92373
+     - 5.83752
+     - 6
+     - -0.093
+     - 100.0 %
+     - -0.156 to +0.154
+
+At slow, 13 of the 1000 draws miss. Code 127 reaches only 0.44 % above 4 MHz there, so a draw that lowers f by more than 0.96 % (2.3 sigma) ends at code 127 below the window. The model reads about 0.3 % low against the transistors (section 1.8), and the transistors' trim search at slow ends at code 125, so the real margin is likely larger than the model shows. The ten fixed-seed samples of the trim bench at slow all trimmed within 0.13 % (section 1.6).
