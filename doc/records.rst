@@ -470,7 +470,7 @@ The bench took 624 s at tt (with the slow run beside it), 609 s at slow and 550 
 1.9 Temperature sweep after trim (model)
 ----------------------------------------
 
-``make model-temperature`` runs the model at each corner's process with its resistor and capacitor corners, trims it at 27 C and 1.2 V by the model's own search, and then runs the block simulations again at every temperature from -40 to 125 C in 5 C steps at 1.2 V and predicts f at the trimmed code. At each temperature the core is measured at that code alone and the timing bench runs one phase core at its current. The run below is ``make model-temperature-tt`` on commit 7d81911 (2026-12-26, 07:12 to 07:49 UTC, 2227 s on one core). The error is taken from 4 MHz, so it holds the trim residual as well.
+``make model-temperature`` runs the model on the reduced extraction of the core at each corner's process with its resistor and capacitor corners, trims it at 27 C and 1.2 V by the model's own search, and then runs the block simulations again at every temperature from -40 to 125 C in 5 C steps at 1.2 V and predicts f at the trimmed code. At each temperature the core is measured at that code alone and the timing bench runs one phase core at its current. The run below is ``make model-temperature-tt`` on commit 7d81911 (2026-12-26, 07:12 to 07:49 UTC, 2227 s on one core). The error is taken from 4 MHz, so it holds the trim residual as well.
 
 The results at tt (code 68) are given in the table below.
 
@@ -590,7 +590,7 @@ At slow (``make model-temperature-slow``, same commit, started 07:31 UTC) the tr
 1.10 Trim yield over mismatch draws (model)
 -------------------------------------------
 
-``make model-yield`` runs the model at each corner's process at 27 C and 1.2 V, with the charge current measured at all 128 codes, and then draws 1000 mismatch samples with a fixed seed (1). Each draw shifts f at every code by the OTA offset (0.39 mV sigma at 0.4 % per mV), the two comparator thresholds (0.68 mV sigma each at 0.2 % per mV), the mirror error (0.34 % sigma, one to one) and the bias-good share (0.019 % sigma, one to one), which gives 0.421 % sigma in all. The sigmas are those of the extracted core at tt (clean-clone run of commit bb41a4a), and the sensitivities are those of the architecture (section 4.6). Each draw then runs the trim search of the logic, and it counts when the code found lies within 0.5 % of 4 MHz. The run is ``make model-yield`` on commit 7d81911 (2026-12-26, 07:03 to 07:30 UTC).
+``make model-yield`` runs the model on the reduced extraction of the core at each corner's process at 27 C and 1.2 V, with the charge current measured at all 128 codes, and then draws 1000 mismatch samples with a fixed seed (1). Each draw shifts f at every code by the OTA offset (0.39 mV sigma at 0.4 % per mV), the two comparator thresholds (0.68 mV sigma each at 0.2 % per mV), the mirror error (0.34 % sigma, one to one) and the bias-good share (0.019 % sigma, one to one), which gives 0.421 % sigma in all. The sigmas are those of the extracted core at tt (clean-clone run of commit bb41a4a), and the sensitivities are those of the architecture (section 4.6). Each draw then runs the trim search of the logic, and it counts when the code found lies within 0.5 % of 4 MHz. The run is ``make model-yield`` on commit 7d81911 (2026-12-26, 07:03 to 07:30 UTC).
 
 The results are given in the table below.
 
