@@ -36,9 +36,9 @@ XCDEC  vref 0 cap_cmim w=36.5u l=36.5u
 
 * mirror input branch
 IR     pc     0     {cal*slope*cnom*1e6*20/19}
-XM1    x      pb    vdd   vdd  sg13_lv_pmos w=100u l=1u   ng=10 as=30p ad=30p ps=206u pd=206u
+XM1    x      pb    vdd   vdd  sg13_lv_pmos w=200u l=2u   ng=20 as=60p ad=60p ps=412u pd=412u
 XM2    pb     pc    x     x    sg13_lv_pmos w=200u l=0.5u ng=20 as=60p ad=60p ps=412u pd=412u
-XRB    pb     pc    0     rppd w=1u l=56u b=0
+XRB    pb     pc    0     rppd w=1u l=62u b=0
 
 * charge outputs
 * They start with EN. The latch may rest in either state at the DC
@@ -86,9 +86,9 @@ XR127  vdd vddc127 vref_src en bg ia127 ib127 cah127 cbh127 vref127 clk127 core 
 * offset divided by that gain away from VDD/2, and at 0.02 V/V a 10 mV
 * offset put it at the rail, where its gain collapses.
 IRN    pcn    0     {cal*2.1*cnom*1e6*20/19}
-XPN1   xn     pbn   vdd   vdd  sg13_lv_pmos w=100u l=1u   ng=10 as=30p ad=30p ps=206u pd=206u
+XPN1   xn     pbn   vdd   vdd  sg13_lv_pmos w=200u l=2u   ng=20 as=60p ad=60p ps=412u pd=412u
 XPN2   pbn    pcn   xn    xn   sg13_lv_pmos w=200u l=0.5u ng=20 as=60p ad=60p ps=412u pd=412u
-XRBN   pbn    pcn   0     rppd w=1u l=56u b=0
+XRBN   pbn    pcn   0     rppd w=1u l=62u b=0
 XRVN   vref_src inmn 0    rppd w=1u l=76.5u b=0
 XCVN   inmn   0     cap_cmim w=36.5u l=36.5u
 BBAL   balance 0    v = 0.25 - 1*(v(xn.third) - {vdd/2})
