@@ -163,3 +163,8 @@ The first version of the watch had single-stage detectors, each a PMOS pair into
 -------------------------------------------------------
 
 The lost-reference case took the shortest of all periods, including those that ended before VREF stepped to 0 V at 1.5 us. The first period after start-up runs 9 to 14 % short on its own (278.6 against 306.7 ns at slow, 180.3 against 209.5 ns at fast). Once the watch stopped CLK without a short period after the step, the case therefore read -9.2 % at slow and -14.0 % at fast from a period that ended before the step (single-case runs at 06:06 and 06:09 UTC on 2026-12-26). The row judges the periods after the step, so the case now counts only periods that end after it, and a period across the step still counts. The other mode cases already leave the first period out.
+
+1.20 Comparator bench biased from an old copy of the mirror
+-----------------------------------------------------------
+
+The comp bench makes the comparators' tail bias PB from its own copy of the mirror's input branch. That copy still had the input device of an earlier mirror (100 um x 1 um in ten fingers, XRB 56 um), while the mirror has 200 um x 2 um in twenty fingers and XRB 62 um. At the same current the shorter device gave a lower PB, which biased the comparators about 16 % higher than the macro does, so the bench read 5.93 ns of delay at tt and 11.28 uA. The model's timing bench, which copies the real branch, showed the gap (6.6 ns at tt against 6.38 ns in a whole-circuit run). With the copy corrected, the comp bench reads 6.59 ns at tt, 6.49 to 6.80 ns over the three processes at 27 C and 1.2 V, 9.68 uA and 71.4 uV of noise (signoff sim comp at tt, slow and fast, 07:52 to 08:09 UTC on 2026-12-26). The delay rows comp_delay and comp_delay_spread are therefore unmet and stand in signoff/pending. The whole-circuit rows were never affected, because the macro always biased its comparators from the real mirror. The planted comparator fault aims at comp_delay_spread, which now fails without it, so the fault is listed as a miss until the comparator is redesigned, and a capacitor fault (ramp_cap_short) moves the model's figures instead.
