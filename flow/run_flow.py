@@ -129,9 +129,16 @@ def run_flow(work):
         f"NUM_CORES={CORES}",
         "finish",
     ]
+    # Sign-off runs under the project's make -j, whose job flags would pass
+    # down to the flow. Some of its results (2_1_floorplan.sdc) are made as
+    # a side effect of another target, so in parallel make stops on "no rule"
+    # for them. The flow runs serially; NUM_CORES sets the tools' threads.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     log_path = work / "flow.log"
     with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
     if result.returncode != 0:
         tail = log_path.read_text().splitlines()[-30:]
         raise RuntimeError(f"flow failed (exit {result.returncode}), log {log_path}:\n"
