@@ -168,3 +168,8 @@ The lost-reference case took the shortest of all periods, including those that e
 -----------------------------------------------------------
 
 The comp bench makes the comparators' tail bias PB from its own copy of the mirror's input branch. That copy still had the input device of an earlier mirror (100 um x 1 um in ten fingers, XRB 56 um), while the mirror has 200 um x 2 um in twenty fingers and XRB 62 um. At the same current the shorter device gave a lower PB, which biased the comparators about 16 % higher than the macro does, so the bench read 5.93 ns of delay at tt and 11.28 uA. The model's timing bench, which copies the real branch, showed the gap (6.6 ns at tt against 6.38 ns in a whole-circuit run). With the copy corrected, the comp bench reads 6.59 ns at tt, 6.49 to 6.80 ns over the three processes at 27 C and 1.2 V, 9.68 uA and 71.4 uV of noise (signoff sim comp at tt, slow and fast, 07:52 to 08:09 UTC on 2026-12-26). The delay rows comp_delay and comp_delay_spread are therefore unmet and stand in signoff/pending. The whole-circuit rows were never affected, because the macro always biased its comparators from the real mirror. The planted comparator fault aims at comp_delay_spread, which now fails without it, so the fault is listed as a miss until the comparator is redesigned, and a capacitor fault (ramp_cap_short) moves the model's figures instead.
+
+1.21 OpenROAD flow raced under the project's make -j
+----------------------------------------------------
+
+The flow bench ran cleanly by hand and through signoff sim, but in the clean-clone run of 07:29 UTC on 2026-12-26 (commit f559d11) it stopped at once on "No rule to make target 2_1_floorplan.sdc". `make check` runs the two sign-off configurations with make -j 2, and the job flags in MAKEFLAGS passed through sign-off to the flow's own make, which then ran its targets in parallel. Some of the flow's results are written as a side effect of another target and have no rule of their own, so a parallel make stops on them. The flow script now starts the flow without MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES. Under a make -j 2 parent the old script stopped on the same message within a minute, and the new one ran on into routing.
