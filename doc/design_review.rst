@@ -49,7 +49,7 @@ The plan was read against the specification by reviewers with no part in it, and
    * - B7
      - A missing or late reference makes a clock 20 to 50 times too fast.
      - serious
-     - Bias-good from a 1/96 copy of the V-to-I device (twelve of its fingers in series), so start-up current never counts; CLK held low until the copy is above its threshold. A missing reference is handled. A reference that ramps in or decays within a few periods still gives short or long periods, and both rows stand in signoff/pending.
+     - Bias-good from a 1/96 copy of the V-to-I device (twelve of its fingers in series), so start-up current never counts; CLK held low until the copy is above its threshold. A reference watch at the top level also holds CLK low while VREF moves (section 4). Slower ramps and a loss late in a ramp are still open (section 4, W1 and W2).
      - modes bench (own rows mode_vref_missing, mode_vref_late, mode_vref_lost_fast, mode_vref_lost_stop)
    * - B8
      - The trim search hangs or reports success with a stopped oscillator.

@@ -107,11 +107,14 @@ One transient of the whole circuit over 3 us at tt took 44 s on one core of an i
 
 | Bench | Transients | Of about |
 |---|---|---|
-| trim | 3 corners and 10 samples at tt, 7 to 9 codes each | 3.0 us |
-| drift | 3 corners, a trim of 7 to 9 codes and 9 points each | 3.0 us |
+| trim | 3 corners and 10 samples at tt, 3 to 5 codes each (predicted search) | 3.0 us |
+| drift | 3 corners, a trim of 3 to 5 codes and 8 more points each, four side by side | 3.0 us |
 | dac | 3 corners, 10 samples and 12 supply and temperature points, one stepped run each | 192 us of the core alone |
 | comp | 3 corners, 3 processes at 27 C and 1.2 V, and 10 samples, each with two slope calibration passes | 3 x 0.56 us of three ramp cores |
-| modes | 3 corners, 11 runs each | 2.5 to 12.5 us |
+| modes | 3 corners, 11 runs each, up to eight side by side | 2.5 to 12.5 us |
+| model | 3 corners, block runs and 2 or 3 whole-circuit runs each | 3 to 4.3 us |
+| logic | Icarus Verilog, no corner | 8 s |
+| flow | OpenROAD-flow-scripts on two cores, no corner | 5 to 6 minutes |
 | osc, supply, startup, headroom | 3 corners each, osc also 10 samples (headroom at slow, two codes) | 2.2 to 3.6 us |
 | powerup | 3 corners | 12.5 us |
 | dac of signoff/vtoi.toml | 3 corners on Magic's extraction, about 30 minutes each | 192 us of the core alone |
