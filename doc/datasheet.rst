@@ -84,11 +84,10 @@ After EN rises, the first full-swing edge comes within «first_edge» (worst cor
 4. Electrical characteristics
 =============================
 
-The figures below come from the whole sign-off run «run» (commit «commit»). Each corner holds process, passives, supply and temperature together, as the table after this one gives. Every figure is on transistors with the extracted V-to-I core (the reduced copy of Magic's netlist, section 8), unless its source says model or schematic.
+The figures below come from the whole sign-off run «run» (commit «commit»). Every figure is on transistors with the extracted V-to-I core (the reduced copy of Magic's netlist, section 9), unless its source says model or schematic. Each corner sets process, passives, supply and temperature together, as listed in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 14 18 14 14 14
 
    * - Corner
      - MOS
@@ -96,28 +95,24 @@ The figures below come from the whole sign-off run «run» (commit «commit»). 
      - Capacitors
      - VDD
      - Temperature
-     -
    * - tt
      - typical
      - typical
      - typical
      - 1.2 V
      - 27 C
-     -
    * - slow
      - ss
      - wcs
      - wcs
      - 1.08 V
      - -40 C
-     -
    * - fast
      - ff
      - bcs
      - bcs
      - 1.32 V
      - 125 C
-     -
 
 The characteristics at each corner are listed in the table below, with the specification's limit and the source of each figure.
 
@@ -205,7 +200,35 @@ The start-up waveforms of the run of section 4 are plotted below (CLK and both t
 
 Cycle-to-cycle jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model weights each noise spectrum for the difference of two successive periods (4 sin^2(pi f T)), the charge path also for its charging window, and divides the threshold terms by the ramp slope. The parts for one half period at tt are given in the table below, from the model bench of the run of section 4.
 
-«jitter»
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Per half period (ps)
+     - Budget (ps)
+   * - charge path, own part of output A and of output B
+     - 38.7 and 38.7
+     -
+   * - charge path, part common to both outputs (OTA, V-to-I device, bias)
+     - 64.7
+     -
+   * - charge path in all
+     - 84.7
+     - 80
+   * - comparator input noise, A and B
+     - 22.2 and 22.1
+     - 75 for both
+   * - reset kT/C, A and B
+     - 9.7 and 9.6
+     - 14 for both
+   * - VREF on Cdec, at both crossings
+     - 24.3
+     - 23
+   * - total
+     - 94.5
+     - 113
+
+The cycle-to-cycle jitter is twice the total, 189 ps or «jitter» of the 249.97 ns period at code 68, against the specification's limit of 0.1 %. The charge path is over its own budget (own row charge_path_noise, pending), and the comparators are well under theirs.
 
 8. Frequency over temperature and supply
 ========================================
