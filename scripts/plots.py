@@ -71,7 +71,7 @@ def code_curves(spec, out, label):
 
 
 def drift_curves(spec, out, label):
-    fig, axes = figure(f"Frequency error after trim at 27 C, 1.2 V ({label})", "temperature (C)",
+    fig, axes = figure(f"Error after trim ({label})", "temperature (C)",
                        "error (%)")
     for corner in CORNERS:
         log = (corner_folder(spec, "drift", corner) / "command.log").read_text()
