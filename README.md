@@ -53,35 +53,36 @@ The macro pins are listed in the table below. The subcircuit is `wentrim VDD VSS
 
 ## 3. Results
 
-The table below gives each row of the specification from whole runs of `signoff run signoff/wentrim.toml` by .ci/run on clean clones of main. The extracted column comes from the run of 2026-12-26 that started at 02:57 UTC (commit bb41a4a), in which vtoi is the reduced extraction of the drawn core (section 7) and the frequency is read after the mirror's gates settle. The schematic column comes from the run of 2026-12-25 that started at 21:31 UTC, before the core was drawn, with the comparator's eight-unit tail and the frequency read from the second rising edge. The three corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 125 C, bcs). Trim rows run at 27 C and 1.2 V at each process corner, and mismatch rows take ten fixed-seed samples at tt. Each figure is the value nearest its limit, and the corner is that of the extracted figure.
+The table below gives each row of the specification from the whole run of `.ci/run` on a clean clone of main that started at 08:36 UTC on 2026-12-26 (commit 5886daf). vtoi is the reduced extraction of the drawn core (section 7), and the ramp cell, comparators, latch and reference watch are schematics with estimated wire loads. The three corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 125 C, bcs). Trim rows run at 27 C and 1.2 V at each process corner, and mismatch rows take ten fixed-seed samples at tt. Each figure is the value nearest its limit. doc/datasheet.rst gives the figures at every corner and the main curves.
 
-| Row | Limit | Schematic | Extracted | Where | Status |
-|---|---|---|---|---|---|
-| freq_trimmed | within 0.5 % | -0.009 % (code 66) | +0.001 % (code 67) | tt | met |
-| duty_cycle | 45 to 55 % | 52.64 % | 50.11 % | fast | met |
-| trim_reach | within 0.5 % | +0.124 % (code 124) | +0.103 % (code 125; fast at code 5, -0.078 %) | slow | met |
-| trim_reach_mismatch | within 0.5 % | +0.149 % | +0.137 % | tt, sample 3 | met |
-| step_min | 0.1 % or more | 0.305 % | 0.305 % | slow | met |
-| step_max | 0.4 % or less | 0.3993 % | 0.3993 % | fast | met |
-| step_min_mismatch | 0.1 % or more | 0.262 % | 0.237 % | tt, sample 7 | met |
-| step_max_mismatch | 0.4 % or less | 0.381 % | 0.380 % | tt, sample 7 | met |
-| drift | within 3 % | -2.16 % | -1.88 % (slow, run of 04:05 UTC, see below) | slow | met |
-| drift_temp_stretch (stretch) | within 1.5 % | -0.32 % | -0.20 % | tt | met |
-| saturation | 50 mV or more | 66.5 mV | 66.5 mV | slow | met |
-| first_edge | 2 us or less | 1.03 us | 1.09 us | slow | met |
-| powerup | 2 us or less | 0.25 us | 0.27 us | slow | met |
-| loop_stability | 45 deg or more | 48.9 deg | 47.4 deg (code 127; slow 59.5 deg, see below) | fast | met |
-| supply_current | 80 uA or less | 64.5 uA | 62.6 uA | tt | met |
-| jitter | 0.1 % or less | not built | not built | | pending |
-| model_agreement | within 1 % | not built | not built | | pending |
-| logic_bench, logic_reset | 0 | not built | not built | | pending |
-| flow_slack_slow, flow_slack_fast, flow_violations | 0 or more, 0 | not built | not built | | pending |
-| core_area (stretch) | reported | | 155,676 um2 | | reported |
-| step_max_extracted (signoff/vtoi.toml) | 0.4 % or less | 0.3993 % | 0.3993 % on Magic's extraction | fast | met |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| freq_trimmed | within 0.5 % | +0.019 % (code 67) | tt | met |
+| duty_cycle | 45 to 55 % | 50.10 % | fast | met |
+| trim_reach | within 0.5 % | +0.120 % (code 125; fast at code 5, -0.058 %) | slow | met |
+| trim_reach_mismatch | within 0.5 % | -0.145 % | tt, sample 3 | met |
+| step_min | 0.1 % or more | 0.305 % | slow | met |
+| step_max | 0.4 % or less | 0.3993 % | fast | met |
+| step_min_mismatch | 0.1 % or more | 0.237 % | tt, sample 7 | met |
+| step_max_mismatch | 0.4 % or less | 0.380 % | tt, sample 7 | met |
+| drift | within 3 % | -1.87 % | slow | met |
+| drift_temp_stretch (stretch) | within 1.5 % | -0.19 % | tt | met |
+| saturation | 50 mV or more | 66.6 mV | slow | met |
+| first_edge | 2 us or less | 1.10 us | slow | met |
+| powerup | 2 us or less | 0.28 us | slow | met |
+| loop_stability | 45 deg or more | 47.4 deg (code 127) | fast | met |
+| supply_current | 80 uA or less | 64.5 uA | tt | met |
+| jitter | 0.1 % or less | 0.0756 % (model, from .noise) | tt | met |
+| model_agreement | within 1 % | -0.389 % (code 127; -0.30 % at slow and fast) | tt | met |
+| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | Icarus | met |
+| flow_slack_slow, flow_slack_fast | 0 ns or more | 0.261 ns, 0.105 ns | routed trim_search | met |
+| flow_violations | 0 | 0 | routed trim_search | met |
+| core_area (stretch) | reported | 155,676 um2 | | reported |
+| step_max_extracted (signoff/vtoi.toml) | 0.4 % or less | 0.3993 % on Magic's extraction | fast | met |
 
-In that run signoff/vtoi.toml ended SIGNOFF PASS (DRC clean, LVS 610 devices and 17 ports matched, the locked row met and the planted layout fault caught). signoff/wentrim.toml ended SIGNOFF FAIL on two runs at slow that gave no figure (doc/failures.rst, section 1.16). The loop bench's operating point settled in the state with no current, and it now starts PB at 0.5 V. The drift search stopped on a too-small timestep at 1.32 V and -40 C, and such a run is now repeated with half the maximum step. After those changes signoff sim gives 59.5 to 64.1 deg for the loop at slow, with tt and fast unchanged, and -1.88 % for drift at slow (stretch figure +1.11 %), runs of 04:00 and 04:05 UTC on 2026-12-26. No whole run of the final commit was made.
+signoff/vtoi.toml ended SIGNOFF PASS (DRC clean, LVS matched, the locked row met and the planted layout fault caught). signoff/wentrim.toml ended SIGNOFF OPEN: every row of the specification is met, and the misses stand in signoff/pending. They are three own rows and one planted fault. The charge-path noise is 85.1 ps against 80 ps (the jitter row itself is met). The comparator delay is 6.59 ns at tt against 6 ns, and 6.49 to 6.80 ns over the three processes at 27 C and 1.2 V against a window of 5.7 to 6.3 ns, since the comp bench biases the comparators as the mirror does (doc/failures.rst, section 1.20). The planted comparator fault aims at that window, so it cannot be caught until the comparator meets it again. The other three planted faults (the latch's swapped reset phases, a wrapping counter in the trim search and a timing capacitor drawn short) were caught.
 
-The project's own rows are in signoff/wentrim.toml. On the extracted core the frequency spreads by 0.227 % sigma over ten mismatch samples at code 67 (limit 0.6 %), the comparator's threshold by 0.68 mV, the OTA offset by 0.39 mV and the mirror error by 0.34 %. The comparator delay is 5.93 ns at tt and 5.78 to 6.17 ns over the three processes at 27 C and 1.2 V, with 11.3 uA for each comparator. Three own rows miss and stand in signoff/pending with their causes: the charge-path noise (85.1 ps against 80 ps), a reference that ramps in within 1 us (periods 39 % long at fast), and a reference lost while running (periods up to 78 % short before the latch stops the clock). doc/records.rst keeps the design-review runs (R x C spread, steps, noise, comparator delay, crossings, the trim search with mismatch at slow and fast, and the frequency spread by block).
+The project's own rows are in signoff/wentrim.toml. The frequency spreads by 0.225 % sigma over ten mismatch samples at code 67 (limit 0.6 %), the comparator's threshold by 0.75 mV, the OTA offset by 0.39 mV and the mirror error by 0.34 %. Every mode case is met at every corner, with the reference watch, and the comparator draws 9.7 uA with 71 uV of input noise. doc/records.rst keeps the design-review runs and the model's records.
 
 ## 4. Use
 
@@ -103,7 +104,9 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 
 ## 5. Simulation time
 
-One transient of the whole circuit over 3 us at tt took 44 s on one core of an idle machine on the schematic (`make sim`, ngspice with one thread), and 1 to 1.3 minutes on the reduced extraction of the core (trim searches of 02:38 UTC on 2026-12-26, three at once). The `.ci/run` on a clean clone of main that started at 02:57 UTC on 2026-12-26 took 59 minutes 42 seconds on 8 cores and 469 CPU-minutes (7.8 cores busy on average), with nothing else running. Its spec check of signoff/wentrim.toml took 3556 s, and signoff/vtoi.toml ran beside it (1935 s of spec check, the dac bench on Magic's extraction). That is about twice the aim of 30 minutes. The table below lists the transients of one run.
+One transient of the whole circuit over 3 us at tt takes about 100 s of one core on the reduced extraction of the core, 80 % of it in device evaluation. The `.ci/run` on a clean clone of main that started at 08:36 UTC on 2026-12-26 took 1 hour 16 minutes 42 seconds on 8 cores and 563 CPU-minutes (7.3 cores busy on average). For part of that time one other simulation of about one core ran beside it. Its spec check of signoff/wentrim.toml took 4230 s, and signoff/vtoi.toml ran beside it (1618 s of spec check, the dac bench on Magic's extraction). That is about two and a half times the aim of 30 minutes. The run of 02:57 UTC, before the model, the logic flow and two more faults, took 59 minutes 42 seconds and 469 CPU-minutes.
+
+The trim benches take a predicted search (wentrim/search.py): it measures code 64, predicts the code on target from the last two codes measured, and then measures the codes on both sides of the target. It ends on the code of the binary search, with 3 to 5 runs instead of 8 or 9. The drift bench reuses the trim point and runs its other eight points four at a time, and the mode cases run side by side. The remaining time is mostly the dac bench's 25 stepped runs of 192 us, the trim searches of ten mismatch samples, the mode cases and the model at each corner. The table below lists the transients of one run.
 
 | Bench | Transients | Of about |
 |---|---|---|
