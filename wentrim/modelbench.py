@@ -481,10 +481,8 @@ def transistor_frequency(setup, code, predicted_hz):
     """
     edges = oscillator.SKIP_EDGES + oscillator.CYCLES + 2
     stop_s = max(3e-6, round(START_S + edges / predicted_hz, 7))
-    data = oscillator.clock(setup, code, f"model_osc_code{code}", stop_s)
-    period, _ = measure.period_and_duty(data["scale"], data["v(clk)"], setup.vdd() / 2,
-                                        oscillator.SKIP_EDGES, oscillator.CYCLES)
-    return 1 / period
+    hertz, _ = oscillator.frequency(setup, code, f"model_osc_code{code}", stop_s)
+    return hertz
 
 
 def main():

@@ -33,9 +33,9 @@ def clock(setup, code, name, stop_s=3e-6):
                      ["v(clk)"], stop_s)
 
 
-def frequency(setup, code, name=None):
+def frequency(setup, code, name=None, stop_s=3e-6):
     """Frequency and duty cycle at one code, after start-up."""
-    data = clock(setup, code, name or f"osc_code{code}")
+    data = clock(setup, code, name or f"osc_code{code}", stop_s)
     period, duty = measure.period_and_duty(data["scale"], data["v(clk)"], setup.vdd() / 2,
                                            SKIP_EDGES, CYCLES)
     return 1 / period, duty
