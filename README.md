@@ -22,7 +22,7 @@ The resistor is rppd in series with rhigh, whose first-order coefficients cancel
 
 A start-up branch pulls the mirror gate PB until bias-good (BG) rises and then is cut off by a minimum-length switch. BG comes from XMNS, twelve of XMN's fingers in series that carry 1/96 of its current (about 1 % of I_R), so it sees only current through the trim resistor and never the start-up current. While BG is low both capacitors are held at 0 V and CLK is low. The latch drives RUN, which equals EN or CLK, so when EN falls CLK finishes its high phase and the macro stops with CLK low.
 
-BG follows the charge current, which lags VREF by up to a microsecond, so a reference watch at the top level also holds CLK low while VREF moves. It compares VREF with a copy of itself through 500 kOhm and 1 pF in two small detectors with a built-in trip offset (about 20 to 31 mV over temperature), one for each direction, and the latch takes BG only while both agree that VREF is steady.
+BG follows the charge current, which lags VREF by up to a microsecond, so a reference watch at the top level also holds CLK low while VREF moves. It compares VREF with a copy of itself through 500 kOhm and 1 pF in two small detectors with a built-in trip offset (about 20 to 31 mV over temperature, from lone kit pairs in the review of doc/design_review.rst, section 4), one for each direction, and the latch takes BG only while both agree that VREF is steady.
 
 The blocks are listed in the table below.
 
