@@ -77,7 +77,7 @@ The conditions under which the characteristics of section 4 hold are listed in t
 
 The reference must be present and settled before EN rises. A reference that ramps in after EN is held off by the reference watch only while it moves faster than the watch's trip offset over its time constant, about 24 mV/us at slow, -40 C and 108 mV/us at fast, 125 C (estimates from lone devices). In the case that the benches run, VREF rising from 0 to 0.25 V over 1 us, starting 1 us after EN, CLK is held low while VREF rises and every period after the first stays within +1.7 % (fast) of the settled one. At fast one pulse can still leave while VREF is near 50 mV, before the watch trips. A slower ramp can start CLK early with periods several percent long.
 
-When VREF falls away while CLK runs, the watch forces CLK low within about 33 ns once VREF has fallen by its trip offset (modes bench at slow, 06:12 to 06:50 UTC on 2026-12-26), and CLK then stays low. The high phase in progress can be cut short. With the step at the phase that the modes bench uses, no period shorter than the settled one was sent (0 % at tt, slow and fast). A loss that lands in the last few tens of nanoseconds of a ramp is estimated to let one edge out up to 15 % early, and a loss slower than the watch sees is left to bias-good, which stops the clock within about 1 us.
+When VREF falls away while CLK runs, the watch forces CLK low within about 33 ns once VREF has fallen by its trip offset (signoff sim modes, 06:12 to 06:50 UTC on 2026-12-26), and CLK then stays low. The high phase in progress can be cut short. With the step at the phase that the modes bench uses, no period shorter than the settled one was sent (0 % at tt, slow and fast). A loss that lands in the last few tens of nanoseconds of a ramp is estimated to let one edge out up to 15 % early, and a loss slower than the watch sees is left to bias-good, which stops the clock within about 1 us.
 
 After EN rises, the first full-swing edge comes within 1.10 us (slow) (worst corner, section 6). The first period after start-up runs 9 to 14 % short (signoff sim modes, 06:12 to 06:50 UTC on 2026-12-26), and the next two up to about 0.4 % fast while the mirror's gates settle (design failures, sections 1.14 and 1.19). From the fourth rising edge on, the frequency is within the figures of section 4. When EN falls, the high phase in progress finishes whole and CLK then stays low.
 
