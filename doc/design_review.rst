@@ -181,6 +181,11 @@ The first cut was simulated at conditions that CI does not use, and its mismatch
      - serious
      - Each copy carries its own rhigh share, set with the main string's (section 3, Q3).
      - own dac step rows at every corner over -40 and 125 C and 1.08 and 1.32 V
+   * - C7
+     - Results: freq_spread_mismatch read 0.225 % on the reduced extraction, below the core's own 0.37 % share, and was called met.
+     - minor
+     - Both netlists' figures stated, 0.602 % on the schematic; row not taken as met.
+     - freq_spread_mismatch (Records, section 1.7)
 
 3. Review of the quarter trim DAC
 =================================

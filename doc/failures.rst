@@ -173,3 +173,8 @@ The comp bench makes the comparators' tail bias PB from its own copy of the mirr
 ----------------------------------------------------
 
 The flow bench ran cleanly by hand and through signoff sim, but in the clean-clone run of 07:29 UTC on 2026-12-26 (commit f559d11) it stopped at once on "No rule to make target 2_1_floorplan.sdc". `make check` runs the two sign-off configurations with make -j 2, and the job flags in MAKEFLAGS passed through sign-off to the flow's own make, which then ran its targets in parallel. Some of the flow's results are written as a side effect of another target and have no rule of their own, so a parallel make stops on them. The flow script now starts the flow without MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES. Under a make -j 2 parent the old script stopped on the same message within a minute, and the new one ran on into routing.
+
+1.22 Frequency spread given below the core's own share
+------------------------------------------------------
+
+The README gave the mismatch spread of the frequency as 0.225 % sigma at code 67 against the 0.6 % limit, the reading of own row freq_spread_mismatch on the reduced extraction of the core in the clean-clone run of 08:36 UTC on 2026-12-26 (commit 5886daf). In the same run the core's own offset and mirror rows give about 0.37 % by themselves, and the osc bench on the schematic of the core read 0.602 % (Records, section 1.7). The cause was a whole-circuit reading stated without a check against the shares of its blocks. The README now gives both readings and does not take the row as met on the lower one. Why the reduced extraction reads below the core's share is not yet found.

@@ -339,7 +339,7 @@ The osc bench was run at tt with ten fixed-seed mismatch samples at the tt trim 
 
 The duty cycle of the ten samples has a sigma of only 0.18 points, so most of the spread is common to both half periods. The V-to-I core's part, about 0.44 %, is larger than the 0.28 % that its OTA offset (0.575 mV at 0.4 % per mV), mirror error (0.157 %) and bias-good share (0.016 %) give when the core is measured alone, and the rest of it is not yet split. The comparators' part, about 0.29 %, is above the 0.19 % that their threshold sigma of 0.68 mV gives at 0.2 % per mV for each of the two.
 
-These runs used the schematic of the V-to-I core and took the frequency from the second rising edge, while the mirror's gates still settled. On the reduced extraction of the drawn core, with the frequency taken after three edges, the same ten samples spread by 0.227 % at code 67 (signoff sim osc --corner tt --samples 10, 02:55 UTC on 2026-12-26). The split above was not repeated there.
+These runs used the schematic of the V-to-I core and took the frequency from the second rising edge, while the mirror's gates still settled. On the reduced extraction of the drawn core, with the frequency taken after three edges, the same ten samples spread by 0.227 % at code 67 (signoff sim osc --corner tt --samples 10, 02:55 UTC on 2026-12-26), and by 0.225 % in the clean-clone run of 08:36 UTC on 2026-12-26 (commit 5886daf). That is below the share of the core alone. In the same clean-clone run the core's own rows read an OTA offset of 0.39 mV sigma, which gives 0.16 % at the architecture's 0.4 % per mV, and a mirror error of 0.34 % sigma, and the two together give about 0.37 % before the comparators add theirs. The model's trim-yield draws combine the block sigmas to 0.421 % (section 1.10). The reduced-extraction figure is therefore not taken as the circuit's spread. Why the whole-circuit runs on the reduced extraction read less than the core's own rows is not yet found, and the split above was not repeated there.
 
 1.8 Model against the transistors
 ---------------------------------

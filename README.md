@@ -82,7 +82,7 @@ The table below gives each row of the specification from the whole run of `.ci/r
 
 signoff/vtoi.toml ended SIGNOFF PASS (DRC clean, LVS matched, the locked row met and the planted layout fault caught). signoff/wentrim.toml ended SIGNOFF OPEN: every row of the specification is met, and the misses stand in signoff/pending. They are three own rows and one planted fault. The charge-path noise is 85.1 ps against 80 ps (the jitter row itself is met). The comparator delay is 6.59 ns at tt against 6 ns, and 6.49 to 6.80 ns over the three processes at 27 C and 1.2 V against a window of 5.7 to 6.3 ns, since the comp bench biases the comparators as the mirror does (doc/failures.rst, section 1.20). The planted comparator fault aims at that window, so it cannot be caught until the comparator meets it again. The other three planted faults (the latch's swapped reset phases, a wrapping counter in the trim search and a timing capacitor drawn short) were caught.
 
-The project's own rows are in signoff/wentrim.toml. The frequency spreads by 0.225 % sigma over ten mismatch samples at code 67 (limit 0.6 %), the comparator's threshold by 0.75 mV, the OTA offset by 0.39 mV and the mirror error by 0.34 %. Every mode case is met at every corner, with the reference watch, and the comparator draws 9.7 uA with 71 uV of input noise. doc/records.rst keeps the design-review runs and the model's records.
+The project's own rows are in signoff/wentrim.toml. The frequency spread over mismatch at a fixed code is not yet settled between the two netlists of the V-to-I core. Over ten fixed-seed samples at code 67 and tt, own row freq_spread_mismatch reads 0.225 % sigma on the reduced extraction and 0.602 % on the schematic of the core, over its 0.6 % limit. The lower figure is below the share of the core's own offset and mirror rows, so it is not the circuit's spread, and the row is not taken as met on it (Records, section 1.7). The comparator's threshold spreads by 0.75 mV, the OTA offset by 0.39 mV and the mirror error by 0.34 %. Every mode case is met at every corner, with the reference watch, and the comparator draws 9.7 uA with 71 uV of input noise. doc/records.rst keeps the design-review runs and the model's records.
 
 ## 4. Use
 
