@@ -104,7 +104,7 @@ The project needs the sign-off command `signoff`, installed on the machine, toge
 
 ## 5. Simulation time
 
-One transient of the whole circuit over 3 us at tt takes about 100 s of one core on the reduced extraction of the core, 80 % of it in device evaluation. The `.ci/run` on a clean clone of main that started at 08:36 UTC on 2026-12-26 took 1 hour 16 minutes 42 seconds on 8 cores and 563 CPU-minutes (7.3 cores busy on average). For part of that time one other simulation of about one core ran beside it. Its spec check of signoff/wentrim.toml took 4230 s, and signoff/vtoi.toml ran beside it (1618 s of spec check, the dac bench on Magic's extraction). That is about two and a half times the aim of 30 minutes. The run of 02:57 UTC, before the model, the logic flow and two more faults, took 59 minutes 42 seconds and 469 CPU-minutes.
+One transient of the whole circuit over 3 us at tt takes about 100 s of one core on the reduced extraction of the core, 80 % of it in device evaluation. The `.ci/run` on a clean clone of main that started at 16:49 UTC on 2026-12-27 (commit 7fe6469, whose circuits, benches and rows are those of the run of 08:36 UTC in section 3) took 55 minutes 2 seconds on 8 cores and 413.4 CPU-minutes (411.4 user and 2.0 system, 7.5 cores busy on average), with nothing else running. Its spec check of signoff/wentrim.toml took 3019 s and its faults 267 s, and signoff/vtoi.toml ran beside it (1288 s of spec check, the dac bench on Magic's extraction). That is about twice the budget of 200 CPU-minutes (architecture, section 4.8) and 1.8 times the aim of 30 minutes. The run of 08:36 UTC on 2026-12-26 took 1 hour 16 minutes 42 seconds and 563 CPU-minutes, with one other simulation of about one core beside it for part of that time. The run of 02:57 UTC, before the model, the logic flow and two more faults, took 59 minutes 42 seconds and 469 CPU-minutes.
 
 The trim benches take a predicted search (wentrim/search.py): it measures code 64, predicts the code on target from the last two codes measured, and then measures the codes on both sides of the target. It ends on the code of the binary search, with 3 to 5 runs instead of 8 or 9. The drift bench reuses the trim point and runs its other eight points four at a time, and the mode cases run side by side. The remaining time is mostly the dac bench's 25 stepped runs of 192 us, the trim searches of ten mismatch samples, the mode cases and the model at each corner. The table below lists the transients of one run.
 
